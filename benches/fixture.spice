@@ -1,0 +1,31 @@
+* Cunris testbench fixtures
+
+* SOC REFERENCE
+* The SoC sources iref from its own copy of the ramped supply through a
+* PMOS mirror, so the pin sees a real output resistance and headroom. Only
+* the 100 uA set current inside the SoC is ideal.
+.subckt soc_iref iref vsoc vss
+iset gate vss dc 100u pwl(0 0 100p 100u)
+xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
+xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
+.ends soc_iref
+
+* CODE DRIVER
+* A static trim register bit, 1 kohm of output resistance to its rail.
+.subckt code_bit pin rail vss
+xr rail pin vss rppd w=0.5u l=1.8u
+.ends code_bit
+
+* LOOP FILTER OUTPUT
+* Vtune arrives through the loop filter's 1 kohm series arm.
+.subckt tune_source vtune vset vss
+xr vset vtune vss rppd w=0.5u l=1.8u
+.ends tune_source
+
+* MIXER LO PORT
+* 200 ohm differential with 30 fF per side.
+.subckt lo_load lop lon vss
+xr lop lon vss rsil w=1u l=28u
+xcp lop vss cap_cmim w=4.47u l=4.47u
+xcn lon vss cap_cmim w=4.47u l=4.47u
+.ends lo_load

@@ -1,0 +1,32 @@
+* Cunris 61 GHz LC VCO
+.subckt cunris vdd vss vtune iref code0 code1 code2 lop lon
+* TANK
+xl tp tn ct coil_tank
+xvar tp tn vtune vss varactor
+xbank tp tn code0 code1 code2 vdd vss bank
+
+* CROSS-COUPLED PAIR
+* Each Lg runs from a collector to the coupling capacitor of the opposite base.
+* 150 pH is 25% below the turn-back of |Rneg| at 200 pH, found at the slow
+* corner and 125 C by make lg-sweep (doc/lg_sweep.csv).
+xpair tp tn gp gn vbp vss pair
+xlgp tn gp coil_lg lg=150p
+xlgn tp gn coil_lg lg=150p
+
+* BIAS AND AMPLITUDE LOOP
+* The loop sets the tank supply at the coil centre tap.
+xbias iref tp tn vbp vbb ct vdd vss bias
+
+* LO BUFFER
+xbuf tp tn vbb lop lon vdd vss buffer
+
+* WIRE LOADS
+* Estimated from the floorplan: 10 fF per tank side for the ring that joins
+* coil, pair, varactor and bank, 3 fF per Lg end and 5 fF per LO output.
+xwtp tp vss cparasitic c=10f
+xwtn tn vss cparasitic c=10f
+xwgp gp vss cparasitic c=3f
+xwgn gn vss cparasitic c=3f
+xwop lop vss cparasitic c=5f
+xwon lon vss cparasitic c=5f
+.ends cunris

@@ -1,0 +1,1 @@
+"""Measurement, trim and band helpers for the Cunris 61 GHz LC VCO."""

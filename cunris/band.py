@@ -1,0 +1,105 @@
+"""Band overlap, coverage and Vtune search for the band bench."""
+
+import math
+from collections.abc import Mapping
+from numbers import Integral, Real
+
+
+class BandError(ValueError):
+    """Bands or a tuning curve that cannot be judged."""
+
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise BandError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _checked(bands, least):
+    if not isinstance(bands, Mapping):
+        raise BandError(f"bands must map code to (f_low, f_high), not {type(bands).__name__}")
+    if len(bands) < least:
+        raise BandError(f"{len(bands)} codes given, at least {least} needed")
+    for code in bands:
+        if isinstance(code, bool) or not isinstance(code, Integral):
+            raise BandError(f"code {code!r} is not an integer")
+
+    codes = sorted(bands)
+    for before, after in zip(codes, codes[1:]):
+        if after != before + 1:
+            raise BandError(f"codes jump from {before} to {after}")
+
+    checked = {}
+    for code in codes:
+        try:
+            low, high = bands[code]
+        except (TypeError, ValueError):
+            raise BandError(f"code {code}: {bands[code]!r} is not a (f_low, f_high) pair") from None
+        low = _finite(low, f"code {code} low")
+        high = _finite(high, f"code {code} high")
+        if not low < high:
+            raise BandError(f"code {code}: low {low:g} is not below high {high:g}")
+        checked[code] = (low, high)
+    return checked
+
+
+def overlap_pct(bands):
+    """Least overlap of adjacent codes as a share of the smaller span, in %."""
+    bands = _checked(bands, 2)
+    codes = list(bands)
+    worst = math.inf
+    for code in codes[:-1]:
+        (low_a, high_a), (low_b, high_b) = bands[code], bands[code + 1]
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        span = min(high_a - low_a, high_b - low_b)
+        worst = min(worst, shared / span * 100)
+    return worst
+
+
+def coverage(bands):
+    """Lowest low and highest high over all codes."""
+    bands = _checked(bands, 1)
+    return min(low for low, _ in bands.values()), max(high for _, high in bands.values())
+
+
+def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=None, f_high=None):
+    """Vtune where a rising tuning curve reaches target, or None outside its range."""
+    target = _finite(target, "target")
+    lo = _finite(v_low, "v_low")
+    hi = _finite(v_high, "v_high")
+    resolution = _finite(resolution, "resolution")
+    if not lo < hi:
+        raise BandError(f"v_low {lo:g} is not below v_high {hi:g}")
+    if resolution <= 0:
+        raise BandError(f"resolution {resolution:g} is not positive")
+
+    # Each call is a simulation, so the ends come from the caller when it has them.
+    f_lo = _finite(f_of_vtune(lo) if f_low is None else f_low, f"f({lo:g})")
+    f_hi = _finite(f_of_vtune(hi) if f_high is None else f_high, f"f({hi:g})")
+    if f_hi < f_lo:
+        raise BandError(
+            f"frequency falls from {f_lo:g} at {lo:g} V to {f_hi:g} at {hi:g} V; "
+            f"the tuning sense is swapped"
+        )
+    if not f_lo <= target <= f_hi:
+        return None
+    if f_hi == f_lo:
+        return lo
+
+    # BISECTION
+    while hi - lo > resolution:
+        middle = 0.5 * (lo + hi)
+        f_middle = _finite(f_of_vtune(middle), f"f({middle:g})")
+        if not f_lo <= f_middle <= f_hi:
+            raise BandError(
+                f"f({middle:g}) = {f_middle:g} lies outside {f_lo:g} to {f_hi:g}, "
+                f"so the tuning curve is not monotonic"
+            )
+        if f_middle < target:
+            lo, f_lo = middle, f_middle
+        else:
+            hi, f_hi = middle, f_middle
+
+    if f_hi == f_lo:
+        return 0.5 * (lo + hi)
+    return lo + (target - f_lo) * (hi - lo) / (f_hi - f_lo)
