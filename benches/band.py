@@ -13,7 +13,7 @@ CODES = range(8)
 TUNE_LOW, TUNE_HIGH = 0.0, 1.2
 TRIM_TUNE = 0.6
 TARGET_GHZ = 61.0
-RUN_NS = 3.0
+RUN_NS = 2.4
 WINDOW_S = 0.3e-9
 
 
@@ -39,7 +39,7 @@ def deck(code, vtune, supply=None, temperature=None):
         f".include {ROOT / 'benches/fixture.spice'}",
         "vdd vdd 0 dc {vdd}",
         "vsoc vsoc 0 dc {vdd}",
-        "xref iref vsoc 0 soc_iref",
+        "xref iref vsoc 0 soc_iref_steady",
         f"xc0 code0 {rails[0]} 0 code_bit",
         f"xc1 code1 {rails[1]} 0 code_bit",
         f"xc2 code2 {rails[2]} 0 code_bit",

@@ -10,6 +10,15 @@ xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 .ends soc_iref
 
+* SOC REFERENCE, STEADY
+* For runs that start from the operating point. A ramp here would drop the
+* reference to zero at the start of the transient and stall the bias.
+.subckt soc_iref_steady iref vsoc vss
+iset gate vss dc 100u
+xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
+xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
+.ends soc_iref_steady
+
 * CODE DRIVER
 * A static trim register bit, 1 kohm of output resistance to its rail.
 .subckt code_bit pin rail vss

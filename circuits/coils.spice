@@ -4,9 +4,11 @@
 * 3800 ppm/K (SG13G2 process specification, section 2.13).
 
 * TANK COIL
-* 104.5 pH differential from two 40.2 pH halves with k = 0.3, centre tap to vdd.
+* 104.5 pH differential from two 40.2 pH halves with k = 0.3, centre tap to the
+* regulated tank supply.
 * Both halves run from tp towards tn, so a differential current aids the
-* coupling and a common-mode one opposes it. Each half carries 1.916 ohm at 27 C, so Q = w L / R = 15 at 61 GHz.
+* coupling and a common-mode one opposes it. Each half carries 1.335 ohm at 27 C,
+* so Q = w L / R = 15 at 61 GHz.
 .subckt coil_tank tp tn ct
 .param lhalf=40.2p kmut=0.3 rhalf=1.335
 lp tp xp {lhalf}

@@ -86,19 +86,40 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
     if f_hi == f_lo:
         return lo
 
-    # BISECTION
-    while hi - lo > resolution:
-        middle = 0.5 * (lo + hi)
+    # ILLINOIS SEARCH
+    # Regula falsi converges in a few simulations on a smooth tuning curve.
+    # Halving the weight of a side that is kept twice stops the stall at the
+    # flat ends of the varactor's C-V step.
+    weight_lo = weight_hi = 1.0
+    kept = None
+    for _ in range(60):
+        if hi - lo <= resolution:
+            break
+        f_a, f_b = f_lo - target, f_hi - target
+        a, b = weight_lo * f_a, weight_hi * f_b
+        middle = lo + a * (hi - lo) / (a - b) if a != b else 0.5 * (lo + hi)
+        middle = min(max(middle, lo + 0.01 * (hi - lo)), hi - 0.01 * (hi - lo))
         f_middle = _finite(f_of_vtune(middle), f"f({middle:g})")
         if not f_lo <= f_middle <= f_hi:
             raise BandError(
                 f"f({middle:g}) = {f_middle:g} lies outside {f_lo:g} to {f_hi:g}, "
                 f"so the tuning curve is not monotonic"
             )
+        slope = (f_hi - f_lo) / (hi - lo)
+        if abs(f_middle - target) <= slope * resolution / 2:
+            return middle
         if f_middle < target:
             lo, f_lo = middle, f_middle
+            weight_lo = 1.0
+            weight_hi = weight_hi / 2 if kept == "hi" else 1.0
+            kept = "hi"
         else:
             hi, f_hi = middle, f_middle
+            weight_hi = 1.0
+            weight_lo = weight_lo / 2 if kept == "lo" else 1.0
+            kept = "lo"
+    else:
+        raise BandError(f"no Vtune within {resolution:g} V of {target:g} after 60 steps")
 
     if f_hi == f_lo:
         return 0.5 * (lo + hi)
