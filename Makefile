@@ -5,7 +5,7 @@ STAMP := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test lg-sweep drift signoff clean
+.PHONY: all setup sim test lg-sweep signoff results clean
 
 all: test
 
@@ -34,6 +34,10 @@ lg-sweep: $(STAMP)
 # SIGN-OFF OF EVERY CONFIGURATION
 signoff: $(STAMP)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# README TABLES FROM THE LAST WHOLE RUN
+results: $(STAMP)
+	$(PY) scripts/results_table.py build/signoff/cunris
 
 clean:
 	rm -rf build

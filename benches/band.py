@@ -13,7 +13,7 @@ CODES = range(8)
 TUNE_LOW, TUNE_HIGH = 0.0, 1.2
 TRIM_TUNE = 0.6
 TARGET_GHZ = 61.0
-RUN_NS = 2.4
+RUN_NS = 2.5
 WINDOW_S = 0.3e-9
 
 
@@ -21,7 +21,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def deck(code, vtune, supply=None, temperature=None):
+def deck(code, vtune, supply=None, temperature=None, run_ns=RUN_NS):
     """One oscillator run, started from the operating point with a small kick."""
     override = []
     if temperature is not None:
@@ -51,7 +51,7 @@ def deck(code, vtune, supply=None, temperature=None):
         "iprobe xdut.tp xdut.tn dc 0 pwl(0 0 1p 1m 2p 0)",
         ".control",
         "save v(lop) v(lon)",
-        f"tran 0.25p {RUN_NS}n 0 0.5p",
+        f"tran 0.25p {run_ns:g}n 0 0.5p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata run.txt v(lop) v(lon)",
@@ -61,18 +61,38 @@ def deck(code, vtune, supply=None, temperature=None):
     ])
 
 
-def simulate(folder, name, text):
-    """Frequency in GHz and differential swing in mV at the LO output."""
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
+def run_once(run, text):
     (run / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout:
-        raise SimulationError(f"ngspice failed in {run}")
+    return done.returncode == 0 and "Error" not in done.stdout
+
+
+def simulate(folder, name, make_deck):
+    """Frequency in GHz and differential swing in mV at the LO output.
+
+    make_deck(run_ns) gives the deck. A run that has not settled is repeated
+    once at twice the length, because near the start limit (slow and hot) the
+    envelope grows slowly. ngspice sometimes stops with 'timestep too small'
+    exactly at the stop time, so a failed run is also repeated once, 50 ps longer.
+    """
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    length = RUN_NS
+    if not run_once(run, make_deck(length)):
+        length += 0.05
+        if not run_once(run, make_deck(length)):
+            raise SimulationError(f"ngspice failed in {run}")
     names, data = waveform.read_wrdata(run / "run.txt")
     time, signal = data[:, 0], data[:, names.index("v(lop)")] - data[:, names.index("v(lon)")]
-    swing = waveform.settled_swing(time, signal, WINDOW_S)
+    try:
+        swing = waveform.settled_swing(time, signal, WINDOW_S)
+    except waveform.NotSettled:
+        if not run_once(run, make_deck(2 * length)):
+            raise SimulationError(f"ngspice failed in {run}")
+        names, data = waveform.read_wrdata(run / "run.txt")
+        time, signal = data[:, 0], data[:, names.index("v(lop)")] - data[:, names.index("v(lon)")]
+        swing = waveform.settled_swing(time, signal, WINDOW_S)
     frequency = waveform.frequency(time, signal, start=time[-1] - WINDOW_S)
     return frequency / 1e9, swing * 1e3
 
@@ -81,15 +101,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # TRIM AT 27 C AND 1.2 V
-    measured = [(code, simulate(folder, f"trim_code{code}", deck(code, TRIM_TUNE, 1.2, 27))[0]) for code in (7, 0)]
+    measured = [(code, simulate(folder, f"trim_code{code}", lambda ns: deck(code, TRIM_TUNE, 1.2, 27, ns))[0]) for code in (7, 0)]
     chosen, _ = trim.choose_code(measured, TARGET_GHZ)
     print(f"trim: code 0 {measured[1][1]:.3f} GHz, code 7 {measured[0][1]:.3f} GHz, chosen code {chosen}")
 
     # BAND EDGES AT THIS CORNER
     bands, swings = {}, []
     for code in CODES:
-        low, swing_low = simulate(folder, f"code{code}_low", deck(code, TUNE_LOW))
-        high, swing_high = simulate(folder, f"code{code}_high", deck(code, TUNE_HIGH))
+        low, swing_low = simulate(folder, f"code{code}_low", lambda ns: deck(code, TUNE_LOW, run_ns=ns))
+        high, swing_high = simulate(folder, f"code{code}_high", lambda ns: deck(code, TUNE_HIGH, run_ns=ns))
         bands[code] = (low, high)
         swings += [swing_low, swing_high]
         print(f"code {code}: {low:.3f} to {high:.3f} GHz, swing {swing_low:.1f} and {swing_high:.1f} mV")
@@ -99,7 +119,7 @@ def main():
     steps = iter(range(100))
     vtune_61 = band.vtune_at(
         TARGET_GHZ,
-        lambda vtune: simulate(folder, f"search{next(steps)}", deck(chosen, vtune))[0],
+        lambda vtune: simulate(folder, f"search{next(steps)}", lambda ns: deck(chosen, vtune, run_ns=ns))[0],
         TUNE_LOW, TUNE_HIGH, 0.01, f_low=bands[chosen][0], f_high=bands[chosen][1])
 
     print(f"overlap_pct = {band.overlap_pct(bands):.3f}")

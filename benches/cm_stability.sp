@@ -32,7 +32,8 @@ xload lop lon 0 lo_load
 * TANK PROBE
 * Unit currents into both tank nodes, returned to the macro's own ground.
 * In phase they read the common-mode impedance of one side, and with the
-* second one turned by 180 degrees the differential impedance, as in margin.sp.
+* second one turned by 180 degrees the differential impedance, as in the
+* margin bench.
 iprobep vssm xdut.tp dc 0 ac 1
 iprobem vssm xdut.tn dc 0 ac 1
 
@@ -48,6 +49,7 @@ let g_off = 0
 let g_min = 1e9
 let g_sweep_min = 1e9
 let n_found = 0
+let f_worst = 0
 set worst = none
 foreach code 7 0
   if $code = 0
@@ -109,13 +111,13 @@ foreach code 7 0
           let x = b[k - 1] / (b[k - 1] - b[k])
           let f_res = (f[k - 1] + x * (f[k] - f[k - 1])) / 1e9
           let g_res = (g[k - 1] + x * (g[k] - g[k - 1])) * 1e3
-          let z_res = 1e3 / g_res
           echo "code $code vtune $tune: cm resonance $&f_res GHz re_y_ms $&g_res"
           let n_here = n_here + 1
           let const.n_found = const.n_found + 1
           if g_res < const.g_min
             let const.g_min = g_res
-            set worst = "code $code vtune $tune at $&f_res GHz"
+            let const.f_worst = f_res
+            set worst = "code $code vtune $tune"
           end
         end
       end
@@ -135,7 +137,7 @@ if n_found = 0
   echo "no common-mode resonance in any setting, figure is the least Re(Y_cm) over the sweep"
   let g_min = g_sweep_min
 else
-  echo "least cm conductance at a resonance: $worst"
+  echo "least cm conductance at a resonance: $worst at $&f_worst GHz"
 end
 echo "cm_g_min_ms = $&g_min"
 .endc

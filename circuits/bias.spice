@@ -1,14 +1,13 @@
-* Cunris bias and amplitude loop
+* Cunris bias and tank supply regulator
 .subckt bias iref tp tn vbp vbb ct vdd vss
 * REFERENCE INPUT
-* A wide NMOS diode holds the iref pin near 0.65 V, which leaves the
-* source in the SoC over 0.3 V of headroom at 1.08 V and -40 C.
+* A wide NMOS diode holds the iref pin at 0.45 V at tt and at most 0.53 V at
+* slow and -40 C, which leaves the SoC's source over 0.5 V at 1.08 V.
 xmn0 iref iref vss vss sg13_lv_nmos w=10u l=0.25u ng=2
 
 * CURRENT MULTIPLIER
-* Four copies of the input diode sink 0.4 mA from the PMOS diode. Short
-* gates keep the mirror's charge small, so the bias settles within 1 ns of
-* the supply ramp.
+* Four copies of the input diode sink 0.4 mA from the PMOS diode. Short gates
+* keep the mirror's charge small, so the bias follows iref within 1 ns.
 xmn1 pg iref vss vss sg13_lv_nmos w=40u l=0.25u ng=8
 xmp0 pg pg vdd vdd sg13_lv_pmos w=20u l=0.25u ng=4
 
@@ -17,10 +16,56 @@ xmp0 pg pg vdd vdd sg13_lv_pmos w=20u l=0.25u ng=4
 xmp1 vbp pg vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xqr vbp vbp vss vss npn13G2 Nx=1
 
+* CENTRE TAP REFERENCE
+* One quarter of the multiplier, 0.1 mA into 10.8 kohm, sets vr near 0.93 V.
+* That holds the collector peak near 1.5 V at 1.32 V and centres code 3 at
+* 61.7 GHz with Vtune 0.6 V.
+xprm vr pg vdd vdd sg13_lv_pmos w=5u l=0.25u
+xrr vr vss vss rppd w=0.5u l=20.8u
+
+* STARTUP REFERENCE
+* 0.74 of vdd, up within the supply ramp. The amplifier follows the higher of vs
+* and vr, so it regulates before iref arrives and vr takes over once it does.
+xrvs1 vdd vs vss rppd w=0.5u l=26u
+xrvs2 vs vss vss rppd w=0.5u l=74u
+
+* ERROR AMPLIFIER
+* ct is compared with the higher of vr and vs. Both output mirrors scale by
+* four, so the gate slews at four times the 0.2 mA tail.
+xtail tl iref vss vss sg13_lv_nmos w=20u l=0.25u ng=4
+* Self-biased share of the tail (twice the xrnb current), so the amplifier is alive
+* during the ramp while iref still needs 1 to 2 ns.
+xtails tl nb vss vss sg13_lv_nmos w=4u l=0.25u
+xnb nb nb vss vss sg13_lv_nmos w=2u l=0.25u
+xrnb vdd nb vss rppd w=0.5u l=10u
+
+* INPUT PAIR AND MIRRORS
+xm1 a1 vr tl vss sg13_lv_nmos w=8u l=0.25u ng=2
+xm1s a1 vs tl vss sg13_lv_nmos w=8u l=0.25u ng=2
+xm2 a2 ct tl vss sg13_lv_nmos w=8u l=0.25u ng=2
+xp1 a1 a1 vdd vdd sg13_lv_pmos w=4u l=0.25u
+xp2 a2 a2 vdd vdd sg13_lv_pmos w=4u l=0.25u
+xp3 n3 a1 vdd vdd sg13_lv_pmos w=4u l=0.25u
+xn3 n3 n3 vss vss sg13_lv_nmos w=2u l=0.25u
+xn4 vgp n3 vss vss sg13_lv_nmos w=8u l=0.25u
+xp4 vgp a2 vdd vdd sg13_lv_pmos w=16u l=0.25u
+
+* GATE COMPENSATION
+* 0.5 pF to vdd through 300 ohm. The capacitor keeps the pass off during the
+* ramp and the resistor adds the zero that the two integrating nodes (gate
+* and centre tap at light load) need.
+xrz vgp gz vss rppd w=2u l=2.3u
+xcz gz vdd cap_cmim w=18u l=18u
+
+* TANK SUPPLY
+* 200u passes 12 mA with about 0.2 V drop at tt, and stays fully on at
+* 1.08 V, where the regulator drops out.
+xpass ct vgp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
+
 * PEAK DETECTOR
-* Class-C at 20 uA each, set by the detector bias diode below. 6 fF couples
-* about half the tank swing onto each base. The emitter resistors keep the
-* detector current finite, so the loop cannot starve the tank supply.
+* Class-C at 20 uA each. Its mirrored current lifts the pass gate directly
+* when the swing jumps faster than the amplifier follows. 6 fF per side
+* also sets part of the tank capacitance, so removing it moves the band up.
 xcdp tp dp cap_cmim w=2u l=2u
 xcdn tn dn cap_cmim w=2u l=2u
 xqdp det dp edp vss npn13G2 Nx=1
@@ -29,32 +74,18 @@ xredp edp vss vss rppd w=0.5u l=1.5u
 xredn edn vss vss rppd w=0.5u l=1.5u
 xrdp vd dp vss rppd w=0.5u l=10u
 xrdn vd dn vss rppd w=0.5u l=10u
-
-* TANK SUPPLY
-* The pair has no tail, so with a fixed base bias its large-signal
-* transconductance grows with swing and the swing runs into saturation.
-* This PMOS feeds the centre tap and drops its voltage as the detector
-* current rises, which limits the pair current and the swing. 200u passes
-* 12 mA with about 0.2 V drop at tt.
-xpass ct vgp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
-
-* PASS GATE DRIVE
-* The detector current, mirrored into 2 kohm, lifts the pass gate. The gate
-* capacitance of the pass device is the loop's dominant pole.
 xmpd det det vdd vdd sg13_lv_pmos w=2u l=0.25u
 xmpm vgp det vdd vdd sg13_lv_pmos w=2u l=0.25u
-xrg vgp vss vss rppd w=0.5u l=3.6u
 
 * DETECTOR BIAS
-* One twentieth of the multiplier current.
 xmp3 vd pg vdd vdd sg13_lv_pmos w=1u l=0.25u
 xqd vd vd ed vss npn13G2 Nx=1
 xred ed vss vss rppd w=0.5u l=1.5u
 
 * BUFFER REPLICA
-* Nx 1 at 0.4 mA with about four times the buffer's emitter resistance
-* sets 3 mA per buffer side.
+* The 121 ohm emitter resistor lifts vbb, so each buffer side idles near
+* 1.85 mA with its light 8 ohm degeneration.
 xmp2 vbb pg vdd vdd sg13_lv_pmos w=20u l=0.25u ng=4
 xqb vbb vbb eb vss npn13G2 Nx=1
-xreb eb vss vss rsil w=0.75u l=6u
+xreb eb vss vss rsil w=0.75u l=12u
 .ends bias

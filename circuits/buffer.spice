@@ -1,27 +1,33 @@
 * Cunris LO buffer
 .subckt buffer tp tn vbb lop lon vdd vss
 * INPUT COUPLING
-* 20 fF in series with the degenerated base keeps the tank load near 10 fF
-* per side while passing about two thirds of the tank swing.
+* 20 fF in series with the base loads the tank with about 9 fF per side and
+* passes a little over half of the tank swing to the base.
 xccp tn bp cap_cmim w=3.6u l=3.6u
 xccn tp bn cap_cmim w=3.6u l=3.6u
+
+* BASE FEED
+* Keep this near 2 kohm. The rectified base current drops across it, so a
+* larger feed lowers the bias under drive and costs output.
 xrbp vbb bp vss rppd w=0.5u l=3.6u
 xrbn vbb bn vss rppd w=0.5u l=3.6u
 
 * COMMON-EMITTER STAGE
-* Nx 2 keeps 3.5 mA at one emitter's ICMAX per finger pair.
+* Nx 2 keeps the 4.2 mA average at fast, -40 C and full swing near 2 mA per
+* emitter. Nx 3 gives more output but adds about 3 fF at the tank.
 xqp lop bp ep vss npn13G2 Nx=2
 xqn lon bn en vss npn13G2 Nx=2
 
 * EMITTER DEGENERATION
-* About 14 ohm sets the average current from the replica and lowers the
-* input capacitance seen by the tank.
-xrep ep vss vss rsil w=3u l=6u
-xren en vss vss rsil w=3u l=6u
+* About 8 ohm. The replica sets the average current through vbb, so the
+* degeneration is kept light for gain.
+xrep ep vss vss rsil w=3u l=2u
+xren en vss vss rsil w=3u l=2u
 
 * LOADS
-* Near 50 ohm, so the DC drop stays under 0.3 V at slow and 125 C and the
-* base-collector junction stays reverse biased at 1.08 V.
-xrlp vdd lop vss rsil w=2u l=14u
-xrln vdd lon vss rsil w=2u l=14u
+* About 74 ohm, rising to 109 ohm at slow and 125 C where the drop stays
+* near 0.22 V. A longer load gains little because the 35 fF at each output
+* already sets most of the impedance at 61 GHz.
+xrlp vdd lop vss rsil w=2u l=20u
+xrln vdd lon vss rsil w=2u l=20u
 .ends buffer

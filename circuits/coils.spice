@@ -4,13 +4,13 @@
 * 3800 ppm/K (SG13G2 process specification, section 2.13).
 
 * TANK COIL
-* 104.5 pH differential from two 40.2 pH halves with k = 0.3, centre tap to the
+* 106.6 pH differential from two 41.0 pH halves with k = 0.3, centre tap to the
 * regulated tank supply.
 * Both halves run from tp towards tn, so a differential current aids the
-* coupling and a common-mode one opposes it. Each half carries 1.335 ohm at 27 C,
+* coupling and a common-mode one opposes it. Each half carries 1.362 ohm at 27 C,
 * so Q = w L / R = 15 at 61 GHz.
 .subckt coil_tank tp tn ct
-.param lhalf=40.2p kmut=0.3 rhalf=1.335
+.param lhalf=41.0p kmut=0.3 rhalf=1.362
 lp tp xp {lhalf}
 rp xp ct {rhalf} tc1=3.8e-3
 rn ct xn {rhalf} tc1=3.8e-3

@@ -17,6 +17,14 @@ xlgn tp gn coil_lg lg=150p
 * The loop sets the tank supply at the coil centre tap.
 xbias iref tp tn vbp vbb ct vdd vss bias
 
+* COMMON-MODE SNUBBER
+* 25 ohm and 0.1 pF from the centre tap damp the common-mode resonance near
+* 130 GHz that the supply and ground leads open up above the divider's series
+* resonance. The centre tap is a virtual ground for the differential mode, so
+* the tank does not see it. It must be wired tight to the centre tap.
+xrsn ct snub vss rsil w=2u l=6u
+xcsn snub vss cap_cmim w=8.2u l=8.2u
+
 * LO BUFFER
 xbuf tp tn vbb lop lon vdd vss buffer
 

@@ -13,7 +13,8 @@ TARGET_GHZ = 61.0
 F_LOW_GHZ = 40.0
 F_HIGH_GHZ = 90.0
 
-# Nominal spread is about 7 GHz, so under 2 GHz means a dead bank or a repeated measurement.
+# Codes 0 and 7 lie about 4 GHz apart at Vtune 0.6 V, so under 2 GHz means a
+# dead bank or a repeated measurement.
 MIN_SPREAD_GHZ = 2.0
 
 

@@ -18,8 +18,8 @@ First review
    * - OP-1, OP-2, LIM-1, BUD-1
      - 2 kohm rppd base feeds cannot rectify the pair's current down, so the swing grows into saturation, peak VCE reaches about 1.8 V at 1.32 V and -40 C and the varactor gate exceeds 1.65 V.
      - high
-     - An amplitude loop. The planned version (detector stealing reference current from the base-bias replica) squegged in simulation, so the detector now drives a PMOS pass device that feeds the coil's centre tap (see the design notes). In the first cut the loop still leaves 23% envelope overshoot and 1.76 V peak VCE at 1.32 V and -40 C, so both rows are open.
-     - vce_peak and amplitude_loop rows, stress bench (prints peak VCE, each HBT's VBC and the varactor's VGS); open in signoff/pending
+     - An amplitude loop. The planned version (detector stealing reference current from the base-bias replica) squegged in simulation, so the amplitude is now set through the coil's centre tap, which a regulator holds against a reference through a PMOS pass device (see the design notes and the review of that change below). Peak VCE is 1.50 V at 1.32 V and the varactor's VGS 1.43 V.
+     - vce_peak and amplitude_loop rows, stress bench (prints peak VCE, each HBT's VBC and the varactor's VGS)
    * - BUD-2
      - At slow and 125 C the pair's real transadmittance at 61 GHz is far below gm, so no fixed bias both limits the swing when fast and cold and keeps Rp over abs(Rneg) at 2 when slow and hot.
      - high
@@ -89,10 +89,10 @@ Second review
      - Two binding rows of the project's own hold the trimmed code alone to 59 and 63 GHz at every corner and temperature. The first cut misses them (one code spans about 3.4 GHz), so they are open. The varactor's share of the tank must grow.
      - trimmed_low and trimmed_high rows, band bench; open in signoff/pending
    * - SR-2
-     - Lg, Ccoup and the base capacitance resonate near 70 GHz, and the coil's common-mode resonance lies near 83 GHz, where the pair can give net negative common-mode conductance. Every bench measures differentially, so a common-mode tone would go unseen.
+     - Lg, Ccoup and the base capacitance resonate in series, and above that resonance the cross-coupling drives the common mode instead of damping it. Every other bench measures differentially, so a common-mode tone would go unseen.
      - high
-     - Not built yet. A bench will sweep the common-mode conductance to 200 GHz at every corner with supply and ground lead inductance, and require it positive at each common-mode resonance.
-     - cm_stability open in signoff/pending
+     - The case held, though not at 83 GHz. With 100 pH supply and ground leads the common mode resonates near 120 to 131 GHz, and at fast and -40 C the pair leaves it at -3.1 mS per side. A transient with the differential mode held off grew a 126 GHz tone to 240 mV. A 25 ohm and 0.1 pF snubber from the centre tap to vss damps it at every corner (least +19.5 mS, at fast and -40 C) and leaves Rp and Rneg at 61 GHz unchanged.
+     - cm_stability row of the project's own and its bench, every corner at -40, 27 and 125 C
    * - SR-3
      - Swing, frequency and loop stability could be judged before the amplitude loop settles, and an envelope still rising at the end of a run would read as settled with 0% overshoot.
      - medium
@@ -104,7 +104,47 @@ Second review
      - Every bench feeds iref from a PMOS mirror on the ramped supply, with all bias nodes starting at 0 V in the start-up runs. The port table states the highest iref pin voltage (0.55 V).
      - benches/fixture.spice (soc_iref), startup and margin benches, README port table
 
-Architecture change after the review
-------------------------------------
+Review of the tank-supply loop
+------------------------------
 
-The amplitude loop now acts on the tank supply through a pass device at the coil's centre tap. This change has not been through an independent review yet, which stands open in signoff/pending.
+The amplitude loop moved from the pair's base bias to the tank supply (see the design notes), which changed the architecture. That change was reviewed in the same way, by a reviewer who got only the requirements, the plan and the changed circuit, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - CR-1
+     - The detector lifts the pass gate only from about 80 mV to 0.2 V, so the loop gain is below 0.35 and the swing is still set by the pair saturating against the tank supply. At 1.32 V and -40 C the collector and the varactor gate reach 1.76 V.
+     - high
+     - Confirmed by the first-cut runs. An error amplifier now holds the centre tap against a reference, and the detector stays as a fast clamp on the pass gate. Peak VCE fell from 1.76 to 1.50 V at 1.32 V and -40 C.
+     - vce_peak row, stress bench at every corner
+   * - CR-2
+     - The 23% start-up overshoot is not loop ringing. The tank supply sags after the first peak as the pass gate relaxes and the pair heats, so moving the gate pole cannot cure it.
+     - high
+     - The regulated centre tap holds the swing. Envelope overshoot is 0.1% at every corner.
+     - amplitude_loop row, startup bench
+   * - CR-3
+     - The pass gate couples to vdd during the 100 ps ramp, so the pass device stays off while the 1 mV start-up imbalance decays, and the start then rests on numerical noise.
+     - high
+     - Seen in the regulator trials, where the gate sat at 0.8 V after the ramp. The gate now has 0.5 pF in series with 300 ohm to vdd, so the pass device stays off during the ramp and the centre tap rises under regulation, first towards a start-up reference at 0.74 of vdd and then towards the iref-based one. t90 is still 3.25 ns at slow, 1.08 V and -40 C, because the pair has no bias until the SoC reference arrives.
+     - startup and startup_schematic rows at every corner; open in signoff/pending
+   * - CR-4
+     - The tank supply moves about 1.4 times as much as vdd, so supply pushing exceeds KVCO and overruns the band_vtune guard at fast, 1.32 V, 125 C and at slow, 1.08 V, -40 C.
+     - medium
+     - A regulated centre tap removes most of the pushing. The band bench judges band_vtune at every corner, and the datasheet will give pushing as its own figure.
+     - band_vtune row; datasheet open in signoff/pending
+   * - CR-5
+     - Noise on the pass gate reaches the varactor through the tank supply and costs 1.4 to 2 dB of the phase-noise margin at slow and 125 C, a path that Leeson's formula with .noise at the tank does not see.
+     - medium
+     - The model must add an FM term from .noise at the centre tap and the measured pushing. Not built yet.
+     - phase_noise row; model open in signoff/pending
+   * - CR-6
+     - The pair current is set by saturation, not by design. At tt the pair carries at least 10 mA, about 5 mA per side, heating each device by about 29 K with a 5 ns time constant.
+     - medium
+     - A regulated tank supply sets the pair's operating point. The drift run from 4 to 30 ns will show the heating.
+     - nominal (power), drift_run open in signoff/pending

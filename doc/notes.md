@@ -11,10 +11,26 @@ A 1.35 pF filter capacitor on the replica node had to be charged by the replica 
 ## Base-bias amplitude loop squegged
 The planned loop lowers the pair's base bias as the detector steals reference current. On a tail-less HBT pair with a fixed base bias the large-signal transconductance grows with swing (the average of the exponential rises faster than the swing), so open-loop amplitude against base bias is bistable: no oscillation, or a swing limited only by saturation, with no stable point between. In transient the swing collapsed and restarted with a period of a few nanoseconds, for proportional and integrating versions alike, with emitter RC degeneration and with Nx 1. The envelope grows within about 10 ps, far faster than any loop filter at the replica node.
 
-Fix: the detector now drives a PMOS pass device that feeds the coil's centre tap. Lowering the tank supply limits the collector swing through saturation, which is a monotonic control. This is an architecture change against the plan and is entered in the design review.
+Fix: the amplitude is now set through the coil's centre tap, fed from vdd by a PMOS pass device. Lowering the tank supply limits the collector swing through saturation, which is a monotonic control. This is an architecture change against the plan and is entered in the design review.
+
+## Tank-supply loop: recorded attempts
+The rows amplitude_loop, vce_peak and startup pull against each other here. These are the attempts on the tank-supply loop, each run with the start-up bench (100 ps ramp, 1 mV imbalance, code 3, Vtune 0.6 V).
+
+1. Detector current mirrored into 2 kohm at the pass gate. The gate moved only from 80 mV to 0.2 V, so the loop gain stayed below 0.35 and the swing was set by saturation: t90 0.55 ns and overshoot 23% at tt, collector peak 1.76 V at tt, 1.32 V and -40 C.
+2. An error amplifier that holds the centre tap at a reference (100 uA into 9.75 kohm, from iref) with x4 output mirrors, and a 50 kohm gate pull-down. Overshoot fell to 2% and the peak to 1.53 V, but t90 was 3.0 to 3.9 ns. The pass gate couples to vdd during the ramp, 50 kohm cannot pull it down, and the amplifier then pulls the centre tap down to a reference that is still waiting for iref.
+3. The reference taken from the multiplier's PMOS gate and a 5 kohm gate pull-down. The centre tap rose early but the regulator rang with the load step of the starting oscillation (overshoot 22% at tt) and t90 stayed at 3.1 ns at slow.
+4. A start-up reference at 0.74 of vdd beside the iref-based one (the amplifier follows the higher), a self-biased share of the amplifier's tail, and 0.5 pF in series with 300 ohm from the pass gate to vdd. The capacitor keeps the pass device off during the ramp and the resistor adds the zero that the gate and the lightly loaded centre tap need. This is the current design: overshoot 0.1% at every corner and a peak VCE of 1.50 V at 1.32 V, but t90 3.25 ns at slow, 1.08 V and -40 C.
+
+The slow start at slow and -40 C comes from the SoC reference, which needs 1.5 to 2 ns to charge its own mirror gates on the ramped supply, while the pair has no bias and the centre tap sits at 0.74 of vdd. A higher start-up ratio (0.86) met the start at slow but put the centre tap at 1.13 V at 1.32 V and the peak at 1.78 V. A start-up level that is high at 1.08 V and capped at 1.32 V, or a bias path for the pair that does not wait for iref, is still to be found, so startup stays open.
 
 ## Pair and divider capacitance far above the plan
 The plan counted 18 fF per side for the pair and divider. With Lg = 150 pH the pair, Ccoup and Lg present about 57 fF per side at 61 GHz, because the divider's series resonance raises the base capacitance seen from the collector. The tank coil was resized to 104.5 pH differential (not 150 pH) to hold code 3 near 61 GHz.
 
 ## Varactor and bank Q
 The sg13_lv NMOS varactor reaches a Q of only about 15.5 in inversion at 61 GHz, whatever the gate length, and the bank cell's on-state Q is about 10 at tt with an 8 um switch. Both lower the tank's Rp below the plan's figure, so the start margin rests on the divider's extra negative resistance.
+
+## Common-mode oscillation near 130 GHz at fast and -40 C
+With 100 pH supply and ground leads the tank's common mode resonates near 120 to 131 GHz. There the base lies beyond the series resonance of Lg, Ccoup and the base capacitance, about 126 degrees behind the tank's common mode, so the cross-coupling feeds the common mode. At fast and -40 C the pair left -3.1 mS per side at that resonance, and a transient with the differential mode held off grew a 126 GHz tone to 240 mV. A bare capacitor at the centre tap did not help (-0.4 mS), and decoupling across the macro's supply failed again with 20 pH in its connection. A 25 ohm and 0.1 pF series snubber from the centre tap to vss gives at least +19.5 mS at every corner and leaves Rp and Rneg at 61 GHz unchanged. It must sit close to the centre tap, because 20 pH in its connection halves the damping.
+
+## LO swing short at the slow corner
+At slow, 1.08 V and -40 C the tank swings about 1.25 Vpp differential and the buffer gave only 0.25 to 0.27 Vpp into the LO load, below the specification's 300 mV. A longer load resistor gained little because the 30 fF load, the wiring and the collector capacitance already set most of the output impedance at 61 GHz, and Nx 3 devices added 3 fF at the tank. We lightened the emitter degeneration from about 17 to 8 ohm, lengthened the loads from 53 to 74 ohm and raised the replica's emitter resistor so that each side idles near 1.85 mA. A block bench with a 1.1 Vpp tank drive then gives 373 mVpp at slow and -40 C and 386 mVpp at slow and 125 C. A larger base feed resistor lost output, because the rectified base current drops across it.
