@@ -75,7 +75,7 @@ else
 end
 alter vset dc = $worst_tune
 save v(xdut.tp) v(xdut.tn)
-tran 0.25p 6n 0 0.5p uic
+tran 0.25p 9n 0 0.5p uic
 set wr_singlescale
 set wr_vecnames
 wrdata margin.txt v(xdut.tp) v(xdut.tn)

@@ -51,11 +51,12 @@ xn4 vgp n3 vss vss sg13_lv_nmos w=8u l=0.25u
 xp4 vgp a2 vdd vdd sg13_lv_pmos w=16u l=0.25u
 
 * GATE COMPENSATION
-* 0.5 pF to vdd through 300 ohm. The capacitor keeps the pass off during the
+* 0.3 pF to vdd through 500 ohm. The capacitor keeps the pass off during the
 * ramp and the resistor adds the zero that the two integrating nodes (gate
-* and centre tap at light load) need.
-xrz vgp gz vss rppd w=2u l=2.3u
-xcz gz vdd cap_cmim w=18u l=18u
+* and centre tap at light load) need. 0.5 pF held the gate up for 1 ns at
+* slow and -40 C and pushed t90 past 3 ns.
+xrz vgp gz vss rppd w=2u l=3.6u
+xcz gz vdd cap_cmim w=14u l=14u
 
 * TANK SUPPLY
 * 200u passes 12 mA with about 0.2 V drop at tt, and stays fully on at

@@ -18,7 +18,7 @@ First review
    * - OP-1, OP-2, LIM-1, BUD-1
      - 2 kohm rppd base feeds cannot rectify the pair's current down, so the swing grows into saturation, peak VCE reaches about 1.8 V at 1.32 V and -40 C and the varactor gate exceeds 1.65 V.
      - high
-     - An amplitude loop. The planned version (detector stealing reference current from the base-bias replica) squegged in simulation, so the amplitude is now set through the coil's centre tap, which a regulator holds against a reference through a PMOS pass device (see the design notes and the review of that change below). Peak VCE is 1.50 V at 1.32 V and the varactor's VGS 1.43 V.
+     - An amplitude loop. The planned version (detector stealing reference current from the base-bias replica) squegged in simulation, so the amplitude is now set through the coil's centre tap, which a regulator holds against a reference through a PMOS pass device (see the design notes and the review of that change below). Peak VCE is 1.54 V at 1.32 V and the varactor's VGS 1.43 V.
      - vce_peak and amplitude_loop rows, stress bench (prints peak VCE, each HBT's VBC and the varactor's VGS)
    * - BUD-2
      - At slow and 125 C the pair's real transadmittance at 61 GHz is far below gm, so no fixed bias both limits the swing when fast and cold and keeps Rp over abs(Rneg) at 2 when slow and hot.
@@ -86,8 +86,8 @@ Second review
    * - SR-1
      - The binding cover rows take the union of all eight codes, which the user cannot reach after the one-time trim. A trimmed code that reaches 61 GHz at Vtune 0.95 V tops out near 62 GHz, so a chirp to 63 GHz fails while every binding row passes.
      - high
-     - Two binding rows of the project's own hold the trimmed code alone to 59 and 63 GHz at every corner and temperature. The first cut misses them (one code spans about 3.4 GHz), so they are open. The varactor's share of the tank must grow.
-     - trimmed_low and trimmed_high rows, band bench; open in signoff/pending
+     - Two binding rows of the project's own hold the trimmed code alone to 59 and 63 GHz at every corner and temperature. The low end is met (58.47 GHz at worst). The high end is missed (62.41 GHz at best, 60.61 GHz at fast and -40 C), because one code spans only 3 to 3.9 GHz, so the varactor's share of the tank must grow.
+     - trimmed_low and trimmed_high rows, band bench; trimmed_high open in signoff/pending
    * - SR-2
      - Lg, Ccoup and the base capacitance resonate in series, and above that resonance the cross-coupling drives the common mode instead of damping it. Every other bench measures differentially, so a common-mode tone would go unseen.
      - high
@@ -121,18 +121,18 @@ The amplitude loop moved from the pair's base bias to the tank supply (see the d
    * - CR-1
      - The detector lifts the pass gate only from about 80 mV to 0.2 V, so the loop gain is below 0.35 and the swing is still set by the pair saturating against the tank supply. At 1.32 V and -40 C the collector and the varactor gate reach 1.76 V.
      - high
-     - Confirmed by the first-cut runs. An error amplifier now holds the centre tap against a reference, and the detector stays as a fast clamp on the pass gate. Peak VCE fell from 1.76 to 1.50 V at 1.32 V and -40 C.
+     - Confirmed by the first-cut runs. An error amplifier now holds the centre tap against a reference, and the detector stays as a fast clamp on the pass gate. Peak VCE fell from 1.76 to 1.54 V at 1.32 V.
      - vce_peak row, stress bench at every corner
    * - CR-2
      - The 23% start-up overshoot is not loop ringing. The tank supply sags after the first peak as the pass gate relaxes and the pair heats, so moving the gate pole cannot cure it.
      - high
-     - The regulated centre tap holds the swing. Envelope overshoot is 0.1% at every corner.
+     - The regulated centre tap holds the swing. Envelope overshoot is 3.8% at most (fast).
      - amplitude_loop row, startup bench
    * - CR-3
      - The pass gate couples to vdd during the 100 ps ramp, so the pass device stays off while the 1 mV start-up imbalance decays, and the start then rests on numerical noise.
      - high
-     - Seen in the regulator trials, where the gate sat at 0.8 V after the ramp. The gate now has 0.5 pF in series with 300 ohm to vdd, so the pass device stays off during the ramp and the centre tap rises under regulation, first towards a start-up reference at 0.74 of vdd and then towards the iref-based one. t90 is still 3.25 ns at slow, 1.08 V and -40 C, because the pair has no bias until the SoC reference arrives.
-     - startup and startup_schematic rows at every corner; open in signoff/pending
+     - Seen in the regulator trials, where the gate sat at 0.8 V after the ramp. The gate now has 0.3 pF in series with 500 ohm to vdd, so the pass device stays off during the ramp and the centre tap rises under regulation, first towards a start-up reference at 0.74 of vdd and then towards the iref-based one. t90 is 2.79 ns at slow, 1.08 V and -40 C.
+     - startup and startup_schematic rows at every corner
    * - CR-4
      - The tank supply moves about 1.4 times as much as vdd, so supply pushing exceeds KVCO and overruns the band_vtune guard at fast, 1.32 V, 125 C and at slow, 1.08 V, -40 C.
      - medium

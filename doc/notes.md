@@ -19,9 +19,10 @@ The rows amplitude_loop, vce_peak and startup pull against each other here. Thes
 1. Detector current mirrored into 2 kohm at the pass gate. The gate moved only from 80 mV to 0.2 V, so the loop gain stayed below 0.35 and the swing was set by saturation: t90 0.55 ns and overshoot 23% at tt, collector peak 1.76 V at tt, 1.32 V and -40 C.
 2. An error amplifier that holds the centre tap at a reference (100 uA into 9.75 kohm, from iref) with x4 output mirrors, and a 50 kohm gate pull-down. Overshoot fell to 2% and the peak to 1.53 V, but t90 was 3.0 to 3.9 ns. The pass gate couples to vdd during the ramp, 50 kohm cannot pull it down, and the amplifier then pulls the centre tap down to a reference that is still waiting for iref.
 3. The reference taken from the multiplier's PMOS gate and a 5 kohm gate pull-down. The centre tap rose early but the regulator rang with the load step of the starting oscillation (overshoot 22% at tt) and t90 stayed at 3.1 ns at slow.
-4. A start-up reference at 0.74 of vdd beside the iref-based one (the amplifier follows the higher), a self-biased share of the amplifier's tail, and 0.5 pF in series with 300 ohm from the pass gate to vdd. The capacitor keeps the pass device off during the ramp and the resistor adds the zero that the gate and the lightly loaded centre tap need. This is the current design: overshoot 0.1% at every corner and a peak VCE of 1.50 V at 1.32 V, but t90 3.25 ns at slow, 1.08 V and -40 C.
+4. A start-up reference at 0.74 of vdd beside the iref-based one (the amplifier follows the higher), a self-biased share of the amplifier's tail, and 0.5 pF in series with 300 ohm from the pass gate to vdd. The capacitor keeps the pass device off during the ramp and the resistor adds the zero that the gate and the lightly loaded centre tap need. Overshoot was 0.1% at every corner and the peak VCE 1.50 V at 1.32 V, but t90 was 3.25 ns at slow, 1.08 V and -40 C. A higher start-up ratio (0.86) met the start at slow but put the centre tap at 1.13 V at 1.32 V and the peak at 1.78 V.
+5. The gate capacitor cut from 0.5 to 0.3 pF, with 500 ohm to keep the zero. At slow and -40 C the 0.5 pF had held the gate near vdd for 1 ns after the ramp, because the amplifier's start-up tail discharges it with only about 0.7 mA. This is the current design: t90 2.79 ns at slow, 1.25 ns at tt and 0.71 ns at fast, overshoot 3.8% at most, and a peak VCE of 1.54 V at fast, 1.32 V and -40 C.
 
-The slow start at slow and -40 C comes from the SoC reference, which needs 1.5 to 2 ns to charge its own mirror gates on the ramped supply, while the pair has no bias and the centre tap sits at 0.74 of vdd. A higher start-up ratio (0.86) met the start at slow but put the centre tap at 1.13 V at 1.32 V and the peak at 1.78 V. A start-up level that is high at 1.08 V and capped at 1.32 V, or a bias path for the pair that does not wait for iref, is still to be found, so startup stays open.
+Note that a tt die at 1.32 V and -40 C still overshoots by about 26% in the start-up run (peak 1.53 V, within the stress limit). That case is not one of the specification's corners, but it shows how little margin the loop has while the pair's bias overshoots during the SoC reference's start.
 
 ## Pair and divider capacitance far above the plan
 The plan counted 18 fF per side for the pair and divider. With Lg = 150 pH the pair, Ccoup and Lg present about 57 fF per side at 61 GHz, because the divider's series resonance raises the base capacitance seen from the collector. The tank coil was resized to 104.5 pH differential (not 150 pH) to hold code 3 near 61 GHz.
@@ -34,3 +35,12 @@ With 100 pH supply and ground leads the tank's common mode resonates near 120 to
 
 ## LO swing short at the slow corner
 At slow, 1.08 V and -40 C the tank swings about 1.25 Vpp differential and the buffer gave only 0.25 to 0.27 Vpp into the LO load, below the specification's 300 mV. A longer load resistor gained little because the 30 fF load, the wiring and the collector capacitance already set most of the output impedance at 61 GHz, and Nx 3 devices added 3 fF at the tank. We lightened the emitter degeneration from about 17 to 8 ohm, lengthened the loads from 53 to 74 ohm and raised the replica's emitter resistor so that each side idles near 1.85 mA. A block bench with a 1.1 Vpp tank drive then gives 373 mVpp at slow and -40 C and 386 mVpp at slow and 125 C. A larger base feed resistor lost output, because the rectified base current drops across it.
+
+## Band runs that did not start
+The band bench starts each run from the operating point with a small kick. With the reference fed through a ramp source, the ramp's value at time zero is zero, so the reference dropped out at the start of every transient and the oscillation did not start for 2 ns. The band runs now use a steady SoC reference (soc_iref_steady). The start-up benches keep the ramped one.
+
+## Band runs that stopped or never settled
+At slow and -40 C one run stopped with 'timestep too small' exactly at its stop time, and at slow and 125 C, where the start margin is lowest, the envelope was still growing by more than 1% per 0.3 ns at the end of the run. A run that fails is now repeated once, 50 ps longer, and a run that has not settled is repeated once at twice the length. A run that still fails or has not settled stops the bench with an error.
+
+## Tank-supply start-up level left on at 1.32 V
+The amplifier regulates to the higher of the iref-based reference (0.93 V) and the start-up level (0.74 of vdd). At 1.32 V the start-up level is 0.98 V and stays in charge, so the tank supply follows vdd there. This lowers the band at fast and -40 C until the trimmed code no longer reaches 61 GHz. Pulling the start-up level down once the reference is up (an NMOS gated by vr) brought back 28 to 40% overshoot at 1.32 V, so it was not kept. This stays open with band_vtune and cover_high.
