@@ -62,7 +62,8 @@ def coverage(bands):
     return min(low for low, _ in bands.values()), max(high for _, high in bands.values())
 
 
-def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=None, f_high=None):
+def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=None, f_high=None,
+             noise=1e-4):
     """Vtune where a rising tuning curve reaches target, or None outside its range."""
     target = _finite(target, "target")
     lo = _finite(v_low, "v_low")
@@ -100,6 +101,13 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
         middle = lo + a * (hi - lo) / (a - b) if a != b else 0.5 * (lo + hi)
         middle = min(max(middle, lo + 0.01 * (hi - lo)), hi - 0.01 * (hi - lo))
         f_middle = _finite(f_of_vtune(middle), f"f({middle:g})")
+        # Where the varactor saturates the curve is flat, and two runs can
+        # differ by the measurement's own scatter (noise, relative).
+        margin = noise * abs(target)
+        if f_lo - margin <= f_middle < f_lo:
+            f_middle = f_lo
+        elif f_hi < f_middle <= f_hi + margin:
+            f_middle = f_hi
         if not f_lo <= f_middle <= f_hi:
             raise BandError(
                 f"f({middle:g}) = {f_middle:g} lies outside {f_lo:g} to {f_hi:g}, "

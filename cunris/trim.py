@@ -7,6 +7,8 @@ from numbers import Integral, Real
 from pathlib import Path
 from typing import NamedTuple
 
+from cunris.files import read_text
+
 CODES = range(8)
 MEASURED_CODES = (0, 7)
 TARGET_GHZ = 61.0
@@ -98,12 +100,7 @@ def choose_code(measurements, target_ghz=TARGET_GHZ):
 def read_measurements(path):
     """(code, GHz) pairs from a file of 'code frequency_ghz' lines."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TrimError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TrimError(f"{path}: cannot read: {error}") from None
+    text = read_text(path, TrimError)
 
     pairs = []
     for number, line in enumerate(text.splitlines(), 1):

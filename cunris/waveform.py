@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cunris.files import read_text
+
 WINDOW = 0.3e-9  # s
 MIN_SWING = 0.2  # V pp differential
 F_RANGE = (50e9, 75e9)  # Hz
@@ -17,6 +19,10 @@ START_LEVEL = 0.9
 
 class MeasurementError(ValueError):
     """A waveform that cannot be read or measured."""
+
+
+class NotRunning(MeasurementError):
+    """A settled waveform that is not the oscillation: too small or at the wrong frequency."""
 
 
 class NotSettled(MeasurementError):
@@ -38,12 +44,7 @@ class NotSettled(MeasurementError):
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read: {error}") from None
+    text = read_text(path, MeasurementError)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
@@ -198,7 +199,7 @@ def steady(t, v, window=WINDOW, min_swing=MIN_SWING, f_range=F_RANGE, tolerance=
     """Settled swing and frequency over the last window of a running oscillator."""
     swing = settled_swing(t, v, window, tolerance)
     if swing < min_swing:
-        raise MeasurementError(
+        raise NotRunning(
             f"settled swing {swing * 1e3:.1f} mV pp is below {min_swing * 1e3:g} mV pp, "
             f"so the oscillator is taken as not running"
         )
@@ -207,7 +208,7 @@ def steady(t, v, window=WINDOW, min_swing=MIN_SWING, f_range=F_RANGE, tolerance=
     f = frequency(t, v, start=t[-1] - window)
     low, high = f_range
     if not low <= f <= high:
-        raise MeasurementError(
+        raise NotRunning(
             f"frequency {f / 1e9:.3f} GHz lies outside {low / 1e9:g} to {high / 1e9:g} GHz"
         )
     return {"swing": swing, "frequency": f}
@@ -298,6 +299,12 @@ def main(argv=None):
                 ("f_ghz", f"{result['frequency'] / 1e9:.3f}"),
                 ("swing_mvpp", f"{result['swing'] * 1e3:.1f}"),
             ]
+    except (NotRunning, NotSettled) as error:
+        # The run was read and judged: it holds no settled oscillation. No
+        # figure is printed, so every row that reads one fails, while the
+        # deck's own figures of the same run still count.
+        print(f"cunris.waveform {args.command}: no settled oscillation: {error}")
+        return 0
     except MeasurementError as error:
         print(f"cunris.waveform {args.command}: {error}", file=sys.stderr)
         return 1

@@ -53,8 +53,8 @@ First review
    * - BUD-4
      - The switch's off-state capacitance and the corner spread push code 7 at Vtune 0 above 59 GHz at fast and spend the band_vtune guard.
      - medium
-     - Bank cells sized for on-state Q with their off-state counted in the tank. The eight bands span 57.6 to 64.9 GHz at tt and 27 C, with 84% overlap.
-     - cover_low, cover_high, band_vtune, band_overlap rows, band bench
+     - Bank cells sized for on-state Q with their off-state counted in the tank. The eight bands span 56.7 to 64.3 GHz at tt and 27 C, with 83% overlap. At fast, 1.32 V and -40 C the top falls to 62.75 GHz, below the 63 GHz row, because the tank supply follows the start-up level at 1.32 V.
+     - cover_low, cover_high, band_vtune, band_overlap rows, band bench; cover_high and band_vtune open in signoff/pending
    * - LIM-4, BUD-5
      - Planned faults would escape: a wrong MSB leaves the bands overlapping, a base tied to its own collector reads as a fast start, and the trim accepts equal code 0 and code 7 frequencies.
      - medium

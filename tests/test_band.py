@@ -146,3 +146,24 @@ def test_vtune_non_finite_refused():
 def test_vtune_non_monotonic_refused():
     with pytest.raises(BandError, match="monotonic"):
         vtune_at(61.0, lambda v: 58.0 + 5.0 * v if v != 0.6 else 70.0)
+
+
+def test_vtune_flat_top_within_scatter():
+    # Saturated varactor: the curve is flat above 0.9 V, and one run there
+    # reads 0.7 MHz above the run at 1.2 V.
+    def curve(v):
+        f = 58.0 + 3.4 * min(v, 0.9) / 0.9
+        return f + 0.0007 if 0.9 < v < 1.2 else f
+
+    vtune = vtune_at(61.3, curve)
+    assert vtune == pytest.approx(0.9 * 3.3 / 3.4, abs=0.01)
+
+
+def test_vtune_scatter_beyond_noise_refused():
+    # The same flat top, but one run reads 50 MHz above the run at 1.2 V.
+    def curve(v):
+        f = 58.0 + 3.4 * min(v, 0.9) / 0.9
+        return f + 0.05 if 0.9 < v < 1.2 else f
+
+    with pytest.raises(BandError, match="monotonic"):
+        vtune_at(61.3, curve)

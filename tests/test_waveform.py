@@ -328,9 +328,22 @@ def test_cli_unsettled_prints_no_t90(tmp_path):
     v = oscillation(t, lambda x: SWING * (1 - np.exp(-x / 1e-9)))
     path = write_wrdata(tmp_path / "rising.txt", t, v)
     done = run("startup", path, "--p", "v(outp)", "--n", "v(outn)")
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert "not settled" in done.stderr
+    assert done.returncode == 0, done.stderr
+    assert "not settled" in done.stdout
+    assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("command", ["startup", "steady"])
+@pytest.mark.parametrize("case", ["small", "slow", "fast"])
+def test_cli_not_running_prints_no_figure(tmp_path, command, case):
+    shape, _ = van_der_pol(swing=0.15 if case == "small" else SWING)
+    f = {"small": F, "slow": 30e9, "fast": 120e9}[case]
+    t = uniform_time(3.5e-9)
+    path = write_wrdata(tmp_path / "wrong.txt", t, oscillation(t, shape, f=f))
+    done = run(command, path, "--p", "v(outp)", "--n", "v(outn)")
+    assert done.returncode == 0, done.stderr
+    assert "no settled oscillation" in done.stdout
+    assert "=" not in done.stdout
 
 
 def test_cli_unknown_column_exits_1(startup_file):
