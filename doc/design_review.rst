@@ -91,7 +91,7 @@ Second review
    * - SR-2
      - Lg, Ccoup and the base capacitance resonate in series, and above that resonance the cross-coupling drives the common mode instead of damping it. Every other bench measures differentially, so a common-mode tone would go unseen.
      - high
-     - The case held, though not at 83 GHz. With 100 pH supply and ground leads the common mode resonates near 120 to 131 GHz, and at fast and -40 C the pair leaves it at -3.1 mS per side. A transient with the differential mode held off grew a 126 GHz tone to 240 mV. A 25 ohm and 0.1 pF snubber from the centre tap to vss damps it at every corner (least +19.5 mS, at fast and -40 C) and leaves Rp and Rneg at 61 GHz unchanged.
+     - The case held, though not at 83 GHz. With 100 pH supply and ground leads the common mode resonates near 120 to 131 GHz, and at fast and -40 C the pair leaves it at -3.1 mS per side. A transient with the differential mode held off grew a 126 GHz tone to 240 mV. A 25 ohm and 0.1 pF snubber from the centre tap to vss damps it at every corner and leaves Rp and Rneg at 61 GHz unchanged. With the regulated tank supply the least figure is +11.8 mS, at slow and 125 C (the run named in the README).
      - cm_stability row of the project's own and its bench, every corner at -40, 27 and 125 C
    * - SR-3
      - Swing, frequency and loop stability could be judged before the amplitude loop settles, and an envelope still rising at the end of a run would read as settled with 0% overshoot.

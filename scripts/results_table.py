@@ -52,9 +52,11 @@ def main():
     if not verdict or not table.startswith("| Row"):
         sys.exit(f"results_table: {run} holds no whole run")
     stamp = datetime.fromtimestamp((run / "report.json").stat().st_mtime, timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    # The checkout that made the run holds build/signoff/NAME.
+    checkout = run.resolve().parents[2]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=checkout,
                             capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=checkout,
                            capture_output=True, text=True, check=True).stdout.strip()
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
