@@ -39,7 +39,7 @@ def deck(code, vtune, supply=None, temperature=None, run_ns=RUN_NS):
         f".include {ROOT / 'benches/fixture.spice'}",
         "vdd vdd 0 dc {vdd}",
         "vsoc vsoc 0 dc {vdd}",
-        "xref iref vsoc 0 soc_iref_steady",
+        "xref iref vsoc 0 soc_iref start=100u",
         f"xc0 code0 {rails[0]} 0 code_bit",
         f"xc1 code1 {rails[1]} 0 code_bit",
         f"xc2 code2 {rails[2]} 0 code_bit",
@@ -68,6 +68,12 @@ def run_once(run, text):
     return done.returncode == 0 and "Error" not in done.stdout
 
 
+def lo_output(run):
+    """Time and differential LO voltage of a finished run."""
+    names, data = waveform.read_wrdata(run / "run.txt")
+    return data[:, 0], data[:, names.index("v(lop)")] - data[:, names.index("v(lon)")]
+
+
 def simulate(folder, name, make_deck):
     """Frequency in GHz and differential swing in mV at the LO output.
 
@@ -83,15 +89,13 @@ def simulate(folder, name, make_deck):
         length += 0.05
         if not run_once(run, make_deck(length)):
             raise SimulationError(f"ngspice failed in {run}")
-    names, data = waveform.read_wrdata(run / "run.txt")
-    time, signal = data[:, 0], data[:, names.index("v(lop)")] - data[:, names.index("v(lon)")]
+    time, signal = lo_output(run)
     try:
         swing = waveform.settled_swing(time, signal, WINDOW_S)
     except waveform.NotSettled:
         if not run_once(run, make_deck(2 * length)):
             raise SimulationError(f"ngspice failed in {run}")
-        names, data = waveform.read_wrdata(run / "run.txt")
-        time, signal = data[:, 0], data[:, names.index("v(lop)")] - data[:, names.index("v(lon)")]
+        time, signal = lo_output(run)
         swing = waveform.settled_swing(time, signal, WINDOW_S)
     frequency = waveform.frequency(time, signal, start=time[-1] - WINDOW_S)
     return frequency / 1e9, swing * 1e3

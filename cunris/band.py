@@ -91,6 +91,9 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
     # Regula falsi converges in a few simulations on a smooth tuning curve.
     # Halving the weight of a side that is kept twice stops the stall at the
     # flat ends of the varactor's C-V step.
+    # Where the varactor saturates the curve is flat, and two runs can differ
+    # by the measurement's own scatter (noise, relative to the target).
+    margin = noise * abs(target)
     weight_lo = weight_hi = 1.0
     kept = None
     for _ in range(60):
@@ -101,9 +104,6 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
         middle = lo + a * (hi - lo) / (a - b) if a != b else 0.5 * (lo + hi)
         middle = min(max(middle, lo + 0.01 * (hi - lo)), hi - 0.01 * (hi - lo))
         f_middle = _finite(f_of_vtune(middle), f"f({middle:g})")
-        # Where the varactor saturates the curve is flat, and two runs can
-        # differ by the measurement's own scatter (noise, relative).
-        margin = noise * abs(target)
         if f_lo - margin <= f_middle < f_lo:
             f_middle = f_lo
         elif f_hi < f_middle <= f_hi + margin:
