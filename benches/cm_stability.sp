@@ -14,7 +14,7 @@ rvss vssl 0 0.1
 
 * REFERENCE
 vsoc vsoc 0 dc {vdd}
-xref iref vsoc 0 soc_iref_steady
+xref iref vsoc 0 soc_iref start=100u
 
 * CONTROLS
 * One rail drives all three code bits: code 7 first, then code 0.

@@ -3,21 +3,15 @@
 * SOC REFERENCE
 * The SoC sources iref from its own copy of the ramped supply through a
 * PMOS mirror, so the pin sees a real output resistance and headroom. Only
-* the 100 uA set current inside the SoC is ideal.
-.subckt soc_iref iref vsoc vss
-iset gate vss dc 100u pwl(0 0 100p 100u)
+* the 100 uA set current inside the SoC is ideal. It ramps up with the
+* supply from start (0 A). Runs that begin at the operating point set
+* start=100u, because a ramp from zero would drop the reference at the
+* start of the transient and stall the bias.
+.subckt soc_iref iref vsoc vss start=0
+iset gate vss dc 100u pwl(0 {start} 100p 100u)
 xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 .ends soc_iref
-
-* SOC REFERENCE, STEADY
-* For runs that start from the operating point. A ramp here would drop the
-* reference to zero at the start of the transient and stall the bias.
-.subckt soc_iref_steady iref vsoc vss
-iset gate vss dc 100u
-xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
-xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
-.ends soc_iref_steady
 
 * CODE DRIVER
 * A static trim register bit, 1 kohm of output resistance to its rail.

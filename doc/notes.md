@@ -37,7 +37,7 @@ With 100 pH supply and ground leads the tank's common mode resonates near 120 to
 At slow, 1.08 V and -40 C the tank swings about 1.25 Vpp differential and the buffer gave only 0.25 to 0.27 Vpp into the LO load, below the specification's 300 mV. A longer load resistor gained little because the 30 fF load, the wiring and the collector capacitance already set most of the output impedance at 61 GHz, and Nx 3 devices added 3 fF at the tank. We lightened the emitter degeneration from about 17 to 8 ohm, lengthened the loads from 53 to 74 ohm and raised the replica's emitter resistor so that each side idles near 1.85 mA. A block bench with a 1.1 Vpp tank drive then gives 373 mVpp at slow and -40 C and 386 mVpp at slow and 125 C. A larger base feed resistor lost output, because the rectified base current drops across it.
 
 ## Band runs that did not start
-The band bench starts each run from the operating point with a small kick. With the reference fed through a ramp source, the ramp's value at time zero is zero, so the reference dropped out at the start of every transient and the oscillation did not start for 2 ns. The band runs now use a steady SoC reference (soc_iref_steady). The start-up benches keep the ramped one.
+The band bench starts each run from the operating point with a small kick. With the reference fed through a ramp source, the ramp's value at time zero is zero, so the reference dropped out at the start of every transient and the oscillation did not start for 2 ns. The band runs now start the SoC reference at its full 100 uA (soc_iref with start=100u). The start-up benches keep the ramp from zero.
 
 ## Band runs that stopped or never settled
 At slow and -40 C one run stopped with 'timestep too small' exactly at its stop time, and at slow and 125 C, where the start margin is lowest, the envelope was still growing by more than 1% per 0.3 ns at the end of the run. A run that fails is now repeated once, 50 ps longer, and a run that has not settled is repeated once at twice the length. A run that still fails or has not settled stops the bench with an error.
