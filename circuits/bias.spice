@@ -33,13 +33,17 @@ xrvs2 vs vss vss rppd w=0.5u l=74u
 * ct is compared with the higher of vr and vs. Both output mirrors scale by
 * four, so the gate slews at four times the 0.2 mA tail.
 xtail tl iref vss vss sg13_lv_nmos w=20u l=0.25u ng=4
-* Self-biased share of the tail (twice the xrnb current), so the amplifier is alive
-* during the ramp while iref still needs 1 to 2 ns.
+* Self-biased share of the tail (twice the xrnb current), so the amplifier is
+* alive during the ramp while iref still needs 1 to 2 ns. The main tail is
+* two input diodes wide, 0.2 mA.
 xtails tl nb vss vss sg13_lv_nmos w=4u l=0.25u
 xnb nb nb vss vss sg13_lv_nmos w=2u l=0.25u
 xrnb vdd nb vss rppd w=0.5u l=10u
 
 * INPUT PAIR AND MIRRORS
+* vr and vs share one side, so that side follows the higher of the two. The
+* 4u PMOS diodes copy 1:4 into p4 (16u) and, through the 2u NMOS diode n3,
+* into n4 (8u), so both pass-gate drivers carry the same x4 current.
 xm1 a1 vr tl vss sg13_lv_nmos w=8u l=0.25u ng=2
 xm1s a1 vs tl vss sg13_lv_nmos w=8u l=0.25u ng=2
 xm2 a2 ct tl vss sg13_lv_nmos w=8u l=0.25u ng=2
@@ -75,10 +79,13 @@ xredp edp vss vss rppd w=0.5u l=1.5u
 xredn edn vss vss rppd w=0.5u l=1.5u
 xrdp vd dp vss rppd w=0.5u l=10u
 xrdn vd dn vss rppd w=0.5u l=10u
+* The 1:1 mirror puts the detector current straight onto the pass gate.
 xmpd det det vdd vdd sg13_lv_pmos w=2u l=0.25u
 xmpm vgp det vdd vdd sg13_lv_pmos w=2u l=0.25u
 
 * DETECTOR BIAS
+* One twentieth of the multiplier current sets the class-C bias of both
+* detector devices through the 10 um rppd base feeds.
 xmp3 vd pg vdd vdd sg13_lv_pmos w=1u l=0.25u
 xqd vd vd ed vss npn13G2 Nx=1
 xred ed vss vss rppd w=0.5u l=1.5u
