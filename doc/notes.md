@@ -44,3 +44,12 @@ At slow and -40 C one run stopped with 'timestep too small' exactly at its stop 
 
 ## Tank-supply start-up level left on at 1.32 V
 The amplifier regulates to the higher of the iref-based reference (0.93 V) and the start-up level (0.74 of vdd). At 1.32 V the start-up level is 0.98 V and stays in charge, so the tank supply follows vdd there. This lowers the band at fast and -40 C until the trimmed code no longer reaches 61 GHz. Pulling the start-up level down once the reference is up (an NMOS gated by vr) brought back 28 to 40% overshoot at 1.32 V, so it was not kept. This stays open with band_vtune and cover_high.
+
+## Planted fault not counted as caught
+With each base tied through Lg to its own collector the circuit oscillates near 120 GHz, and the start-up measurement refused that run by exiting with an error. The sign-off tool counts an error as a crash, not as a caught fault. A run that holds no settled oscillation at 50 to 75 GHz is now reported on stdout with no figure and exit 0, so every row that reads a figure from it fails, while a file that cannot be read still exits with an error.
+
+## Tuning curve reported as not monotonic
+At tt and -40 C the Vtune search stopped because a run at 0.96 V read 0.7 MHz above the run at 1.2 V. The curve is flat there (the varactor is saturated) and the two runs differ only by the measurement's scatter. The search now treats a value within 1e-4 of the target outside its bracket as the bracket's end, and still refuses anything further out.
+
+## Power over the limit after the buffer change
+The faster buffer draws about 1.5 mA more, which took the power at tt to 24.8 mW with the first tank-supply loop. The regulated tank supply lowers the pair's current, and with it the power is 23.6 mW.
