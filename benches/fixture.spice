@@ -32,3 +32,14 @@ xr lop lon vss rsil w=1u l=28u
 xcp lop vss cap_cmim w=4.47u l=4.47u
 xcn lon vss cap_cmim w=4.47u l=4.47u
 .ends lo_load
+
+* TANK IMBALANCE
+* The 1 mV start-up imbalance is held as a current through the coil until the
+* pair's bias is up, and released at 0.8 ns. A free imbalance set at zero
+* time decays to numerical residue while the pair is still unbiased, so the
+* start would then depend on the timestep. 37 uA released into the tank's
+* 27 ohm characteristic impedance rings up a 1 mV swing. A seeded trrandom
+* noise source was tried first and stalled the HBT model in saturation.
+.subckt tank_kick p n
+ihold p n dc 0 pwl(0 0 100p 37u 800p 37u 810p 0)
+.ends tank_kick

@@ -19,6 +19,7 @@ xtune vtune vset 0 tune_source
 * DUT AND LOAD
 xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris
 xload lop lon 0 lo_load
+xkick xdut.tp xdut.tn tank_kick
 
 * TANK PROBE
 * A unit differential current into the tank reads its differential impedance.
@@ -75,7 +76,7 @@ else
 end
 alter vset dc = $worst_tune
 save v(xdut.tp) v(xdut.tn)
-tran 0.25p 9n 0 0.5p uic
+tran 0.25p 5n 0 0.5p uic
 set wr_singlescale
 set wr_vecnames
 wrdata margin.txt v(xdut.tp) v(xdut.tn)

@@ -17,6 +17,7 @@ xtune vtune vset 0 tune_source
 * DUT AND LOAD
 xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris
 xload lop lon 0 lo_load
+xkick xdut.tp xdut.tn tank_kick
 
 * Every node starts at 0 V, with 1 mV across the tank.
 .ic v(xdut.tp)=0 v(xdut.tn)=1m

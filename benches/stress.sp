@@ -24,12 +24,14 @@ xload lop lon 0 lo_load
 
 .control
 save v(xdut.tp) v(xdut.tn) v(vtune) v(lop) v(lon) v(xdut.gp) v(xdut.gn) v(xdut.xpair.b1) v(xdut.xpair.b2) v(xdut.xbuf.bp) v(xdut.xbuf.bn) v(xdut.xbuf.ep) v(xdut.xbuf.en)
+save v(code0) v(code1) v(code2) v(xdut.xbank.p0) v(xdut.xbank.n0) v(xdut.xbank.p1) v(xdut.xbank.n1) v(xdut.xbank.p2) v(xdut.xbank.n2)
 * Running maxima live in the const plot, so each run's plot can be dropped.
 setplot const
 let vce_worst = 0
 let vbc_pair_worst = -10
 let vbc_buffer_worst = -10
 let vgs_varactor_worst = 0
+let mos_worst = 0
 foreach code 7 0
   if $code = 0
     alter vrail dc = 0
@@ -44,7 +46,30 @@ foreach code 7 0
     let vbc_pair = vecmax(v(xdut.xpair.b1) - v(xdut.tp))
     let vbc_buffer = vecmax(v(xdut.xbuf.bp) - v(lop))
     let vgs = vecmax(v(xdut.tp) - v(vtune))
-    echo "code $code vtune $tune: vce $&vce vbc_pair $&vbc_pair vbc_buffer $&vbc_buffer vgs $&vgs"
+    * Largest voltage across any terminal pair of a MOS in the 61 GHz path:
+    * the varactor's gate to channel and to substrate, and each bank switch's
+    * plates to gate, to each other and to substrate.
+    let mos = vecmax(abs(v(xdut.tp) - v(vtune)))
+    let mos = (mos + vecmax(abs(v(xdut.tn) - v(vtune))) + mag(mos - vecmax(abs(v(xdut.tn) - v(vtune))))) / 2
+    let mos = (mos + vecmax(abs(v(xdut.tp))) + mag(mos - vecmax(abs(v(xdut.tp))))) / 2
+    let mos = (mos + vecmax(abs(v(xdut.tn))) + mag(mos - vecmax(abs(v(xdut.tn))))) / 2
+    foreach bit 0 1 2
+      let plate_p = v(xdut.xbank.p$bit)
+      let plate_n = v(xdut.xbank.n$bit)
+      let gate = v(code$bit)
+      let pair = vecmax(abs(plate_p - gate))
+      let mos = (mos + pair + mag(mos - pair)) / 2
+      let pair = vecmax(abs(plate_n - gate))
+      let mos = (mos + pair + mag(mos - pair)) / 2
+      let pair = vecmax(abs(plate_p - plate_n))
+      let mos = (mos + pair + mag(mos - pair)) / 2
+      let pair = vecmax(abs(plate_p))
+      let mos = (mos + pair + mag(mos - pair)) / 2
+      let pair = vecmax(abs(plate_n))
+      let mos = (mos + pair + mag(mos - pair)) / 2
+    end
+    echo "code $code vtune $tune: vce $&vce vbc_pair $&vbc_pair vbc_buffer $&vbc_buffer vgs $&vgs mos $&mos"
+    let const.mos_worst = (const.mos_worst + mos + mag(const.mos_worst - mos)) / 2
     let const.vce_worst = (const.vce_worst + vce + mag(const.vce_worst - vce)) / 2
     let const.vbc_pair_worst = (const.vbc_pair_worst + vbc_pair + mag(const.vbc_pair_worst - vbc_pair)) / 2
     let const.vbc_buffer_worst = (const.vbc_buffer_worst + vbc_buffer + mag(const.vbc_buffer_worst - vbc_buffer)) / 2
@@ -57,5 +82,6 @@ echo "vce_peak_v = $&vce_worst"
 echo "vbc_pair_peak_v = $&vbc_pair_worst"
 echo "vbc_buffer_peak_v = $&vbc_buffer_worst"
 echo "vgs_varactor_peak_v = $&vgs_varactor_worst"
+echo "mos_terminal_peak_v = $&mos_worst"
 .endc
 .end

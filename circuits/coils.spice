@@ -4,13 +4,14 @@
 * 3800 ppm/K (SG13G2 process specification, section 2.13).
 
 * TANK COIL
-* 106.6 pH differential from two 41.0 pH halves with k = 0.3, centre tap to the
-* regulated tank supply.
+* 74.1 pH differential from two 28.5 pH halves with k = 0.3, centre tap to the
+* regulated tank supply. Sized from the transistor transient (nominal bench),
+* which puts code 3 at 61.36 GHz with Vtune 0.6 V at tt.
 * Both halves run from tp towards tn, so a differential current aids the
-* coupling and a common-mode one opposes it. Each half carries 1.362 ohm at 27 C,
+* coupling and a common-mode one opposes it. Each half carries 0.945 ohm at 27 C,
 * so Q = w L / R = 15 at 61 GHz.
 .subckt coil_tank tp tn ct
-.param lhalf=41.0p kmut=0.3 rhalf=1.362
+.param lhalf=28.5p kmut=0.3 rhalf=0.945
 lp tp xp {lhalf}
 rp xp ct {rhalf} tc1=3.8e-3
 rn ct xn {rhalf} tc1=3.8e-3

@@ -3,19 +3,20 @@
 * TANK
 xl tp tn ct coil_tank
 xvar tp tn vtune vss varactor
-xbank tp tn code0 code1 code2 vdd vss bank
+xbank tp tn code0 code1 code2 ct vdd vss bank
 
 * CROSS-COUPLED PAIR
 * Each Lg runs from a collector to the coupling capacitor of the opposite base.
-* 150 pH is 25% below the turn-back of |Rneg| at 200 pH, found at the slow
-* corner and 125 C by make lg-sweep (doc/lg_sweep.csv).
+* At equal capacitance no Lg from 20 to 250 pH gives more negative conductance
+* than the crossing wire alone at slow and 125 C (make lg-sweep), so Lg is the
+* 20 pH of that wire.
 xpair tp tn gp gn vbp vss pair
-xlgp tn gp coil_lg lg=150p
-xlgn tp gn coil_lg lg=150p
+xlgp tn gp coil_lg lg=20p
+xlgn tp gn coil_lg lg=20p
 
 * BIAS AND AMPLITUDE LOOP
 * The loop sets the tank supply at the coil centre tap.
-xbias iref tp tn vbp vbb ct vdd vss bias
+xbias iref vbp vbb ct vdd vss bias
 
 * COMMON-MODE SNUBBER
 * 25 ohm and 0.1 pF from the centre tap damp the common-mode resonance near
