@@ -5,7 +5,7 @@ STAMP := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test lg-sweep signoff results clean
+.PHONY: all setup sim test lg-sweep drift crossings signoff results clean
 
 all: test
 
@@ -30,6 +30,12 @@ test: $(STAMP)
 # LONGER SWEEPS, RECORDED UNDER doc/
 lg-sweep: $(STAMP)
 	$(PY) scripts/lg_sweep.py
+
+drift: $(STAMP)
+	$(PY) scripts/drift.py
+
+crossings: $(STAMP)
+	$(PY) scripts/crossings.py
 
 # SIGN-OFF OF EVERY CONFIGURATION
 signoff: $(STAMP)

@@ -137,7 +137,7 @@ def envelope(t, v):
     t, v = _signal(t, v)
     edges = crossings(t, v)
     if edges.size < 2:
-        raise MeasurementError(f"{edges.size} rising zero crossings, so not one complete cycle")
+        raise NotRunning(f"{edges.size} rising zero crossings, so not one complete cycle")
 
     first = np.searchsorted(t, edges[:-1], side="left")
     last = np.searchsorted(t, edges[1:], side="right")
@@ -178,7 +178,7 @@ def _window_means(t, v, window):
     previous = values[(times > end - 2 * window) & (times <= end - window)]
     for label, part in (("last", last), ("previous", previous)):
         if part.size < MIN_CYCLES:
-            raise MeasurementError(
+            raise NotRunning(
                 f"{part.size} complete cycles in the {label} {window * 1e9:g} ns window, "
                 f"at least {MIN_CYCLES} needed"
             )

@@ -346,6 +346,21 @@ def test_cli_not_running_prints_no_figure(tmp_path, command, case):
     assert "=" not in done.stdout
 
 
+@pytest.mark.parametrize("command", ["startup", "steady"])
+@pytest.mark.parametrize("case", ["flat", "decaying"])
+def test_cli_dead_oscillator_prints_no_figure(tmp_path, command, case):
+    t = uniform_time(3.5e-9)
+    if case == "flat":
+        v = np.zeros_like(t)
+    else:
+        v = oscillation(t, lambda x: SWING * np.exp(-x / 0.1e-9))
+    path = write_wrdata(tmp_path / "dead.txt", t, v)
+    done = run(command, path, "--p", "v(outp)", "--n", "v(outn)")
+    assert done.returncode == 0, done.stderr
+    assert "no settled oscillation" in done.stdout
+    assert "=" not in done.stdout
+
+
 def test_cli_unknown_column_exits_1(startup_file):
     path, _ = startup_file
     done = run("steady", path, "--p", "v(out_p)", "--n", "v(outn)")
