@@ -148,3 +148,53 @@ The amplitude loop moved from the pair's base bias to the tank supply (see the d
      - medium
      - A regulated tank supply sets the pair's operating point. The drift run from 4 to 30 ns will show the heating.
      - nominal (power), drift_run open in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists, benches and waveforms, with short operating-point and AC runs of single blocks. Each finding below is kept with the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - FL-1
+     - Every MOS in the 61 GHz path used the quasi-static model. In the kit's RF mode the first-cut varactor reads Q 0.85 instead of 15.9, and the margin at tt falls from 3.42 to 1.73.
+     - high
+     - The varactor and the bank switches run in RF mode (rfmode=1). The varactor is 25 single 1.25u x 0.13u fingers per side, the bank switch three 7.5u fingers per unit, both sized from RF-mode runs at every corner. The tank was re-centred on those figures (coil 74 pH). Multi-finger varactors lose most of their Q in this model, and the extracted netlist's model is still to be checked when the core is drawn.
+     - devices bench (C and Q of the varactor at Vtune 0, 0.6 and 1.2 V and of one bank unit on and off, every corner at -40 and 125 C), varactor_q and bank_q rows, start_margin
+   * - FL-2
+     - The tank-supply regulator had almost no loop gain, so the pair's saturation set the swing and the current, and supply pushing was three times KVCO.
+     - high
+     - Partly fixed, and open. The regulator was rebuilt with a PMOS-input error amplifier, x4 output mirrors and a compensated 300u pass device, and it holds the centre tap at a fixed multiple of the pair replica's base bias. Its loop gain is 32 dB at tt and 20 to 21.5 dB at slow over 1 to 14 mA, with a designed load line of about 22 ohm (regulator bench, signoff sim at tt and slow). Two faults remain. At slow and 1.08 V the pass device drops out under the oscillating load, so pushing is -6.4 GHz/V against a KVCO of 2.7 GHz/V. The pair still clips in saturation, with a peak forward VBC of 0.92 V at fast, 1.32 V and -40 C.
+     - regulator bench (load sweep), pushing row (open in signoff/pending), stress bench (vbc_pair_peak_v), amplitude_loop, vce_peak, power
+   * - FL-3
+     - The bias PMOS current sources ran in triode at 1.08 V, so the pair and buffer started at well under their stated currents at slow and -40 C.
+     - high
+     - The pair replica's collector now sits near 0.4 V, closed to vbp by a PMOS follower, so its source keeps its VDS at 1.08 V, and every mirror copy uses the diode's finger width. The least VDS above VDSAT is 71 mV at slow, 177 mV at tt and 258 mV at fast. At slow each pair side starts at 3.2 mA and each buffer side idles at 1.5 mA (1.9 mA at tt).
+     - bias_headroom row and bias_op bench at every corner
+   * - FL-4
+     - Start-up grew from numerical residue, because the 1 mV imbalance decayed while the pair was still unbiased.
+     - medium
+     - The 1 mV imbalance is held as a 37 uA current through the coil until 0.8 ns and then released. t90 counts from the start of the supply ramp. A seeded noise current was tried first and stalled the HBT model (design notes).
+     - startup, startup_schematic, start_margin_transient
+   * - FL-5
+     - The power row and the frequency were read before the pair's 5 ns thermal settling.
+     - low
+     - Open. make drift (scripts/drift.py) records frequency, swing and power from 4 to 30 ns at tt and at slow and 125 C into doc/drift.csv and doc/drift.png, but it has not been run on this design yet. The power row still reads 3 to 4 ns (22.98 mW at tt against 24 mW).
+     - drift_run, open in signoff/pending
+   * - FL-6
+     - An off bank switch held its plates at vdd, so its drain-gate voltage reached the lv rating at 1.32 V, and the stress bench saved neither plate.
+     - medium
+     - The bank drivers take their high level from the centre tap, so an off plate sits near 0.9 to 1.0 V. The stress bench saves every bank plate and prints the largest voltage across any MOS terminal pair in the 61 GHz path beside the peak VCE. At 1.32 V the largest is 1.39 V (fast, -40 C), which is the varactor's gate to substrate at the collector's peak.
+     - stress bench (mos_terminal_peak_v), vce_peak
+   * - FL-7
+     - The divider lowered the pair's negative conductance per unit of added capacitance, and Ccoup was never swept.
+     - medium
+     - make lg-sweep now sweeps Lg, Ccoup, Nx and the start current and picks by negative conductance per fF at slow and 125 C. No Lg beats the crossing wire alone at the same capacitance (347 uS/fF at 20 pH, 284 at 250 pH), so Lg is 20 pH, Nx 3, Ccoup 58.7 fF and the replica runs at 1.6 mA per emitter.
+     - make lg-sweep (doc/lg_sweep.csv, doc/lg_sweep.png)

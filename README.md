@@ -1,30 +1,27 @@
 # Cunris
 
-Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip short-range FMCW radar sensor. A tail-less cross-coupled npn13G2 pair cancels the loss of a lumped centre-tapped coil. Each base is driven from the opposite collector through an inductive divider (Lg in series with a cap_cmim coupling capacitor), which raises the pair's negative resistance so that the pair and its fixed capacitance can stay small. sg13_lv NMOS varactors tune the tank, and a 3-bit binary cap_cmim bank switched by sg13_lv NMOS sets the band. A production trim picks the code that centres 61 GHz at Vtune 0.6 V. An amplitude loop holds the tank swing, and a pseudo-differential common-emitter buffer drives the mixer LO port.
+Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip short-range FMCW radar sensor. A tail-less cross-coupled npn13G2 pair cancels the loss of a lumped centre-tapped coil. Each base is driven from the opposite collector through the divider branch (Lg in series with a cap_cmim coupling capacitor). A sweep of Lg, Ccoup, the pair's size and its current showed that no Lg beats the crossing wire alone in negative conductance per unit of capacitance at slow and 125 C, so Lg is the wire's 20 pH. sg13_lv NMOS varactors tune the tank, and a 3-bit binary cap_cmim bank switched by sg13_lv NMOS sets the band. Both are simulated in the kit's RF mode. A production trim picks the code that centres 61 GHz at Vtune 0.6 V. A regulated tank supply holds the coil's centre tap, and a pseudo-differential common-emitter buffer drives the mixer LO port.
 
 ```
-                  vdd
-                   |
-              pass PMOS <--- error amplifier <--- reference, ct
-                   |               ^
-                   |               +------ peak detector <--- tp, tn
-                   | ct
-          +--- coil_tank ---+
-          |                 |
-    tp ---+-----------------+--- tn
-          |  varactor       |          <--- vtune
-          |  bank           |          <--- code[2:0]
-          |                 |
-     Q1 collector      Q2 collector        emitters to vss
+                        vdd
+                         |
+                    pass PMOS <--- error amplifier <--- divider of vbp
+                         |                 ^
+                         | ct              +--- divider of ct
+          +------ coil_tank (74 pH) ------+
+          |                               |
+    tp ---+------ varactor -- bank -------+--- tn     <--- vtune, code[2:0]
+          |                               |
+     Q1 collector (Nx 3)           Q2 collector (Nx 3)     emitters to vss
      Q1 base <-- Ccoup -- Lg <-- tn
      Q2 base <-- Ccoup -- Lg <-- tp
 
-    iref --> current multiplier --> replicas --> rppd --> pair bases (vbp)
-                                                     --> buffer bases (vbb)
+    iref --> current multiplier --> replica with PMOS follower --> rppd --> pair bases (vbp)
+                                --> buffer replica --> rppd --> buffer bases (vbb)
     tp, tn --> Cc --> common-emitter buffer, rsil loads --> lop, lon
 ```
 
-The amplitude is set through the tank supply at the coil's centre tap rather than through the pair's base bias, because a base-bias loop on a tail-less pair squegs (see the design notes). An error amplifier holds the centre tap at a reference through a PMOS pass device, so the collector swing and the peak VCE follow the reference and not vdd. A peak detector on the tank acts as a fast clamp on the pass gate.
+The centre tap is regulated to a fixed multiple of the pair's base bias vbp, so the collectors start with the base-collector junction near zero bias at every corner and the tank supply does not follow vdd. Every bias current source keeps at least 50 mV of VDS above VDSAT (benches/bias_op.sp prints each branch current and the least headroom), and a load sweep from 0 to 14 mA shows the regulator's gain (benches/regulator.sp). At 1.08 V the pass device still drops out under the oscillating load, so supply pushing at the slow corner is open (signoff/pending). The first cut's detector clamp was removed with the old regulator.
 
 ## Results
 
@@ -80,7 +77,9 @@ The project needs these tools on the PATH: ngspice (45 or later), the IHP SG13G2
 |---|---|
 | `make sim` | whole VCO at tt, code 3, Vtune 0.6 V; prints frequency, output swing and power |
 | `make test` | tests of the trim and of the measurement code |
-| `make lg-sweep` | pair Rneg and Cpar against Lg from 20 to 700 pH at 61 GHz, tt and slow, into doc/lg_sweep.csv and doc/lg_sweep.png |
+| `make lg-sweep` | pair negative conductance per fF against Lg, Ccoup, Nx and start current at 61 GHz, tt and slow at -40 and 125 C, into doc/lg_sweep.csv and doc/lg_sweep.png |
+| `make drift` | frequency, swing and power from 4 to 30 ns after the supply ramp at tt and at slow and 125 C, into doc/drift.csv and doc/drift.png |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.csv |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make results` | copies the results table and the CPU times of the last whole run into this README |
 | `.ci/run` | the tests, then a whole sign-off run, then the open items |

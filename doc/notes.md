@@ -53,3 +53,26 @@ At tt and -40 C the Vtune search stopped because a run at 0.96 V read 0.7 MHz ab
 
 ## Power over the limit after the buffer change
 The faster buffer draws about 1.5 mA more, which took the power at tt to 24.8 mW with the first tank-supply loop. The regulated tank supply lowers the pair's current, and with it the power is 23.6 mW.
+
+## Varactor and bank loss on the kit's RF model
+The first cut simulated the varactor and the bank switches with the MOS model's quasi-static default, which has no gate resistance and no channel charge delay. In the kit's RF mode (rfmode=1) the 4u/0.5u ng=8 varactor falls from Q 15.9 to 0.85 at 61 GHz, and the margin bench at tt fell from 3.42 to 1.73. We swept 128 varactor geometries in RF mode at tt and at slow and 125 C. Q at Vtune 0, the most lossy setting, stays near 5.7 whatever the size, and single 1.25u x 0.13u fingers are best. Multi-finger devices lose most of their Q in this model (Q near 1 at 25 fingers, 3.7 at 5), so the varactor is 25 single-finger devices per side. The bank switch was sized from Ron times Coff at slow and 125 C (three 7.5u fingers).
+
+## RF-mode instances made every run six times slower
+With 25 separate varactor devices per side and seven bank switches, all in RF mode, the nominal bench took 7.3 minutes at tt instead of 0.3. Each RF-mode device carries its own non-quasi-static charge nodes. The same devices written as one kit device with m (m=25 per varactor side, m equal to the weight for each bank switch) simulate identically (75.86 fF and Q 5.71 for both at slow and 125 C) and bring the nominal bench to 30 s. The copies then share one mismatch draw.
+
+## Looser tolerances moved the frequency
+To win back CPU time we tried reltol 1e-3, 3e-4 and 2e-4, trtol 20 and 50, and method=trap on the nominal bench at tt. Every looser setting read a lower frequency and a higher power, up to 3% low at reltol 1e-3 (49.96 against 51.57 GHz on the circuit of that day), while a smaller maximum step at reltol 1e-4 agreed within 0.01%. The project keeps reltol 1e-4 for every bench.
+
+## Seeded noise source stalled the HBT model
+A seeded trrandom current across the tank, sized from a .noise run (22 pA/rtHz at 61 GHz, the least over the three corners), was meant to start the tank from its own noise. With it the start-up bench stopped with 'timestep too small' in the pair's VBIC model while the pair was in saturation, on the first cut and again on the new tank, even with the samples smoothed by a 1 ps RC. Without it the run completed. The benches now hold the 1 mV imbalance as a 37 uA current through the coil until the bias is up and release it at 0.8 ns, so the tank starts from a stated 1 mV swing and not from residue. At tt this changed t90 from 2.15 to 1.68 ns, which shows how much of the old start came from residue.
+
+## Inductive divider gives no gain per capacitance
+Swept with Ccoup, the pair's size and its start current (make lg-sweep), every Lg from 20 to 250 pH gives less negative conductance per fF of tank capacitance than the crossing wire alone at slow and 125 C (347 uS/fF at 20 pH, 284 at 250 pH). A larger Lg raises the base swing but lags it, so the capacitance grows faster than the negative conductance. Lg is now the 20 pH of the crossing wire, with Nx 3 and 58.7 fF Ccoup, and the replica runs at 1.6 mA per emitter.
+
+## Start margin against chirp width
+The start margin row asks tank Rp over pair abs(Rneg) of 2 at slow, 1.08 V and 125 C, code 7 and Vtune 0. The chirp rows ask one trimmed code to span 59 to 63 GHz over temperature and supply, which needs the varactor to swing about a fifth of the tank capacitance. With every loss referred to the tank, the margin is Q times k over omega times the pair's share of the tank capacitance, where k is the pair's negative conductance per fF (about 350 uS/fF at slow and 125 C at best, against omega of 383 uS/fF at 61 GHz). At code 7 and Vtune 0 the tank Q at 125 C is about 5 (coil 11 with TopMetal2's tempco, varactor 5.7, bank 11.7), so a margin of 2 needs the pair to hold about 45% of the tank capacitance. The varactor then has room for about half of the swing the chirp needs. A budget sweep with the measured device figures gives at best a margin near 1.2 to 1.5 for a code span of 6 to 7 GHz at practical sizes, and a margin of 2 only with a code span of about 4 to 5 GHz. We chose the chirp width and a margin that still starts within 3 ns.
+
+Recorded attempts on the margin (slow, 1.08 V, 125 C, nominal sample, code 7, Vtune 0):
+1. RF-mode varactor (80 fF at Vtune 0) and bank on the first-cut pair (Nx 2, Lg 150 pH, 0.8 mA replica): 0.99 (Rp 130 ohm, Rneg -131 ohm).
+2. Pair re-chosen by negative conductance per fF (Nx 3, Lg 20 pH, 58.7 fF Ccoup, replica 1.6 mA) on the first-cut bias: 1.33 (Rp 138 ohm, Rneg -104 ohm).
+3. The same with the new bias, which gives the replica its full current at 1.08 V, and the bank with one 5 kohm pull per plate instead of one per unit: 1.36 (Rp 124 ohm, Rneg -91 ohm, tank coil re-centred to 74 pH).
