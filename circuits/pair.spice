@@ -2,9 +2,9 @@
 .subckt pair c1 c2 g1 g2 vb vss
 * SWITCHING PAIR
 * Nx 3 gives the most negative conductance within the 60 fF per side that the
-* tank leaves the pair at slow and 125 C (make lg-sweep). The replica runs at
-* 1.6 mA per emitter, so each side starts at 4.1 mA at tt and 3.2 mA at slow
-* and 125 C.
+* tank leaves the pair at slow and 125 C (make lg-sweep). From the bias's
+* operating point (bias_op bench) each side starts at 3.9 mA at tt and
+* 3.2 mA at slow and -40 C.
 xq1 c1 b1 vss vss npn13G2 Nx=3
 xq2 c2 b2 vss vss npn13G2 Nx=3
 
