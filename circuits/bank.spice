@@ -36,7 +36,7 @@ xcn tn sn cap_cmim w=2.6u l=2.6u
 * SWITCH
 * Three 7.5u fingers per unit give the lowest Ron x Coff of the odd finger
 * counts in RF mode at slow and 125 C (39 ohm x 14 fF), and 22.5u holds the
-* on-state Q at 11.7 there. An even count is slightly better but loads the
+* on-state Q at 12.3 there (devices bench). An even count is slightly better but loads the
 * two plates unequally when off.
 xsw sp on sn vss sg13_lv_nmos w=22.5u l=0.13u ng=3 m={units} rfmode=1
 

@@ -14,8 +14,9 @@ xpair tp tn gp gn vbp vss pair
 xlgp tn gp coil_lg lg=20p
 xlgn tp gn coil_lg lg=20p
 
-* BIAS AND AMPLITUDE LOOP
-* The loop sets the tank supply at the coil centre tap.
+* BIAS AND TANK SUPPLY
+* The regulator holds the coil centre tap at a fixed multiple of the pair's
+* base bias vbp.
 xbias iref vbp vbb ct vdd vss bias
 
 * COMMON-MODE SNUBBER

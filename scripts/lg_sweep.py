@@ -11,8 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from cunris import kit
+
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = kit.NGSPICE
 FREQUENCY = 61e9
 OMEGA = 2 * np.pi * FREQUENCY
 
@@ -75,11 +77,6 @@ def drawn_lg():
 # DECKS
 def folder_name(case):
     return case.replace(" ", "_")
-
-
-def spiceinit(folder):
-    lines = [f"osdi {path}" for path in sorted((MODELS / "osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
 
 
 def header(case, mismatch=False):
@@ -156,7 +153,7 @@ def deck(case, control, mismatch=False, extra="", chosen=None):
 
 def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    kit.spiceinit(folder)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
