@@ -24,9 +24,9 @@ xload lop lon 0 lo_load
 
 .control
 save v(lop) v(lon) i(vdd) i(viref) v(vdd)
-tran 0.25p 4n 0 0.5p
+tran 0.25p 10n 0 0.5p
 let pdd = -i(vdd)*v(vdd) + i(viref)*v(vdd)
-meas tran pavg avg pdd from=3n to=4n
+meas tran pavg avg pdd from=9n to=10n
 let p_mw = pavg*1000
 echo "p_mw = $&p_mw"
 set wr_singlescale

@@ -16,18 +16,19 @@ xmp0 pg pg vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 * 1.08 V where a diode-connected replica at 0.95 V would leave only 0.13 V.
 * A PMOS follower closes the loop from the collector to vbp. Every PMOS mirror
 * copy uses the 5u finger of the diode, because a wider finger mirrors low.
-* 115u is 1.1 mA at slow, so each pair emitter starts near 1.1 mA at slow.
+* 115u gives the Nx 1 replica 1.0 mA at slow, and each pair emitter 1.07 mA.
 xmp1 xp pg vdd vdd sg13_lv_pmos w=115u l=0.25u ng=23
 xqr xp br vss vss npn13G2 Nx=1
 * Three times the 2 kohm pair feed, because the replica carries a third of
 * one side's base current. The pair current then holds its density over beta.
 xrbr vbp br vss rppd w=0.5u l=10.8u
-* The n-well is tied to vbp to keep the level shift, and so the replica's
-* forward VBC, small.
+* 40u with its n-well tied to vbp keeps the level shift, and so the replica's
+* forward VBC, near 0.5 V.
 xmfp vss xp vbp vbp sg13_lv_pmos w=40u l=0.13u ng=4
-* 1.5 kohm pulls 90 uA into vbp at slow, enough for the pair's base current
-* in saturation. The follower sinks the rest.
-xrfp vdd vbp vss rppd w=1u l=5.8u
+* 800 ohm pulls 150 uA into vbp at slow, more than the pair's base current
+* in saturation, so the follower never turns off. With the follower off, vbp
+* would follow vdd through this resistor and push the frequency.
+xrfp vdd vbp vss rppd w=1u l=2.8u
 * 0.3 pF sets the replica loop's dominant pole at the collector.
 xcxp xp vss cap_cmim w=14u l=14u
 
@@ -41,17 +42,22 @@ xqb xb vbb eb vss npn13G2 Nx=1
 xreb eb em vss rppd w=1u l=0.5u
 xresb em vss vss rsil w=0.5u l=12u
 * The follower and its 3 kohm pull-up work as in the pair replica. The buffer
-* bases draw less, so 40 uA at slow is enough.
+* bases draw less, so 45 uA at slow is enough.
 xmfb vss xb vbb vbb sg13_lv_pmos w=40u l=0.13u ng=4
 xrfb vdd vbb vss rppd w=1u l=11.7u
 * 0.15 pF is the smaller replica's dominant pole.
 xcxb xb vss cap_cmim w=10u l=10u
+* 0.15 pF holds vbb against the tank swing that the buffer bases couple back
+* through their feeds. Without it a transient from the operating point stalled
+* on a timestep in the replica transistor.
+xcvb vbb vss cap_cmim w=10u l=10u
 
 * TANK SUPPLY REFERENCE
-* The tank supply follows the pair's base bias, so the collectors start with
-* VBC near zero at every corner and the swing does not fall as vbp settles.
-* Both dividers have the same 4 kohm source resistance, so the tail's charge
-* kick at power-up reaches both amplifier inputs equally.
+* The centre tap is held at 1.04 times vbp less the load line below. The tap
+* and the base bias then rise together at power-up, so the swing grows while
+* vbp settles instead of falling. Both dividers have the same 4 kohm source
+* resistance, so the tail's charge kick at power-up reaches both amplifier
+* inputs equally.
 xrv1 vbp ref vss rppd w=0.5u l=34.5u
 xrv2 ref vss vss rppd w=0.5u l=10.1u
 
@@ -64,7 +70,8 @@ xrg2 fb fbg vss rppd w=1u l=2u
 * up. The mirrored 0.1 mA tail is added once the multiplier settles.
 xrt vdd tl vss rppd w=1u l=17u
 xmpt tl pg vdd vdd sg13_lv_pmos w=10u l=0.25u ng=2
-* PMOS inputs near 0.21 V leave 0.27 V of VDS on the tail source at 1.08 V.
+* Wide PMOS inputs near 0.21 V leave 0.27 V of VDS on the tail source at
+* 1.08 V. The 4u diodes sit near 0.45 V, so the inputs keep 0.3 V of VDS.
 xm1 na refg tl vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xm2 nb fbg tl vdd sg13_lv_pmos w=40u l=0.25u ng=8
 xn1 na na vss vss sg13_lv_nmos w=4u l=0.25u
@@ -79,8 +86,8 @@ xp3 pm pm vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4
 xp4 vgp pm vdd vdd sg13_lv_pmos w=32u l=0.25u ng=4
 
 * PASS DEVICE
-* 300u passes the 10 mA of the oscillating pair at slow with 0.25 V of drop
-* and the gate still 0.3 V above vss.
+* 300u passes the 8 to 9 mA of the oscillating pair at slow with 0.3 V of
+* drop while its gate stays above 0.25 V, so the output mirror stays saturated.
 xpass ct vgp vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30
 * 0.3 pF from the gate to the centre tap makes the pass gate the dominant pole
 * and lowers the supply's impedance above the loop bandwidth. 2.1 kohm puts
@@ -89,11 +96,12 @@ xcm vgp cmz cap_cmim w=14u l=14u
 xrm cmz ct vss rppd w=1u l=8u
 
 * FEEDBACK DIVIDER
-* The divider also bleeds 40 uA, so the pass stays in regulation without load.
+* The divider also bleeds 35 uA, so the pass stays in regulation without load.
 xrd1 ct fb vss rppd w=0.5u l=35.9u
 xrd2 fb vss vss rppd w=0.5u l=10u
-* A 1/2000 copy of the pass current into the divider lowers the centre tap by
-* about 8 ohm times the load. The step when the oscillation starts then needs
-* less recovery from the loop.
+* A 1/2000 copy of the pass current into the divider gives the tap a load
+* line of about 20 ohm, near the supply's impedance at 1 GHz. The load step
+* when the oscillation starts then settles at once instead of being pulled
+* back by the loop, which would overshoot the swing.
 xms fb vgp vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends bias

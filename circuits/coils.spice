@@ -4,14 +4,16 @@
 * 3800 ppm/K (SG13G2 process specification, section 2.13).
 
 * TANK COIL
-* 74.1 pH differential from two 28.5 pH halves with k = 0.3, centre tap to the
-* regulated tank supply. Sized from the transistor transient (nominal bench),
-* which puts code 3 at 61.36 GHz with Vtune 0.6 V at tt.
+* 75.7 pH differential from two 29.12 pH halves with k = 0.3, centre tap to the
+* regulated tank supply. Sized from transistor transients between two rows:
+* code 3 at Vtune 0.6 V must stay under 62 GHz at tt once the pair has heated
+* (61.99 GHz at 9 to 10 ns), and code 0 at Vtune 1.2 V must reach 63 GHz at
+* slow and 125 C (63.08 GHz). The window between them is 0.15% of frequency.
 * Both halves run from tp towards tn, so a differential current aids the
-* coupling and a common-mode one opposes it. Each half carries 0.945 ohm at 27 C,
+* coupling and a common-mode one opposes it. Each half carries 0.966 ohm at 27 C,
 * so Q = w L / R = 15 at 61 GHz.
 .subckt coil_tank tp tn ct
-.param lhalf=28.5p kmut=0.3 rhalf=0.945
+.param lhalf=29.12p kmut=0.3 rhalf=0.966
 lp tp xp {lhalf}
 rp xp ct {rhalf} tc1=3.8e-3
 rn ct xn {rhalf} tc1=3.8e-3
