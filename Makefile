@@ -1,11 +1,12 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
 STAMP := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test lg-sweep drift crossings signoff results clean
+.PHONY: all setup sim test lg-sweep drift crossings signoff results datasheet layout layout-png clean
 
 all: test
 
@@ -44,6 +45,19 @@ signoff: $(STAMP)
 # README TABLES FROM THE LAST WHOLE RUN
 results: $(STAMP)
 	$(PY) scripts/results_table.py build/signoff/cunris
+
+datasheet: $(STAMP)
+	$(PY) scripts/datasheet.py build/signoff/cunris
+
+# DRAWN CORE
+# Magic writes no EXTBlock over rppd, so it is added to the GDS afterwards.
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/core_layout.tcl < /dev/null
+	klayout -b -r scripts/core_extblock.py -rd gds=build/layout/core.gds
+
+# doc/core_layout.png is generated from the drawn core
+layout-png: layout
+	klayout -b -r scripts/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 clean:
 	rm -rf build
