@@ -63,8 +63,8 @@ First review
    * - LIM-5
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn core would go unchecked.
      - medium
-     - The drawn core will get its own configuration of kind analog. Not built yet.
-     - core_layout and fault_layout open in signoff/pending
+     - The core is drawn by scripts/core_layout.tcl (make layout) and has its own configuration of kind analog, signoff/core.toml, with DRC, LVS, extraction, an operating-point row on the extracted core and the emitter-strap fault caught by LVS. The rows of signoff/cunris.toml still run on the schematic.
+     - signoff/core.toml; core_layout open in signoff/pending
    * - BUD-5
      - The CPU budget left out the faults and undercounted the benches.
      - low
@@ -171,7 +171,7 @@ The first cut was reviewed by reading its netlists, benches and waveforms, with 
    * - FL-2
      - The tank-supply regulator had almost no loop gain, so the pair's saturation set the swing and the current, and supply pushing was three times KVCO.
      - high
-     - Partly fixed, and open. The regulator was rebuilt with a PMOS-input error amplifier, x4 output mirrors and a compensated 300u pass device, and it holds the centre tap at a fixed multiple of the pair replica's base bias. Its loop gain is 32 dB at tt and 20 to 21.5 dB at slow over 1 to 14 mA, with a designed load line of about 22 ohm (regulator bench, signoff sim at tt and slow). Two faults remain. At slow and 1.08 V the pass device drops out under the oscillating load, so pushing is -6.4 GHz/V against a KVCO of 2.7 GHz/V. The pair still clips in saturation, with a peak forward VBC of 0.92 V at fast, 1.32 V and -40 C.
+     - Partly fixed, and open. The regulator was rebuilt with a PMOS-input error amplifier, x4 output mirrors and a compensated 300u pass device, and it holds the centre tap at a fixed multiple of the pair replica's base bias. Its loop gain is 32 dB at tt and 20 to 21.5 dB at slow over 1 to 14 mA, with a designed load line of about 22 ohm (regulator bench, signoff sim at tt and slow). Two faults remain. At slow and 1.08 V the pass device drops out under the oscillating load, so pushing is -6.4 GHz/V against a KVCO of 2.7 GHz/V. The pair still clips in saturation, with a peak forward VBC of 0.92 V at fast, 1.32 V and -40 C, and there the HBT model's quasi-saturation term makes every transient depend on its time step (61.41, 62.24 and 63.47 GHz at a maximum step of 0.5, 0.05 and 0.01 ps, nominal bench at tt). The cure, an amplitude control that limits the swing before the pair saturates, is open as pair_saturation in signoff/pending.
      - regulator bench (load sweep), pushing row (open in signoff/pending), stress bench (vbc_pair_peak_v), amplitude_loop, vce_peak, power
    * - FL-3
      - The bias PMOS current sources ran in triode at 1.08 V, so the pair and buffer started at well under their stated currents at slow and -40 C.
@@ -186,8 +186,8 @@ The first cut was reviewed by reading its netlists, benches and waveforms, with 
    * - FL-5
      - The power row and the frequency were read before the pair's 5 ns thermal settling.
      - low
-     - Open. make drift (scripts/drift.py) records frequency, swing and power from 4 to 30 ns at tt and at slow and 125 C into doc/drift.csv and doc/drift.png, but it has not been run on this design yet. The power row still reads 3 to 4 ns (22.98 mW at tt against 24 mW).
-     - drift_run, open in signoff/pending
+     - make drift (scripts/drift.py) recorded frequency, swing and power from 4 to 30 ns into doc/drift.csv and doc/drift.png. At slow and 125 C the frequency rises 0.06 GHz and the power 0.1 mW, and both settle by 12 ns. At tt the frequency steps from 61.4 to 62.7 GHz between 5.5 and 7.5 ns while the power falls from 22.95 to 22.0 mW, a jump between two states of the saturated pair that the time-step dependence in the design notes also shows. The run was made before the tank coil was re-centred. The nominal bench now reads frequency and power at 9 to 10 ns, after the pair has settled, and the tank coil was re-centred on that reading.
+     - make drift (doc/drift.csv, doc/drift.png), nominal bench (function_tt and power read at 9 to 10 ns)
    * - FL-6
      - An off bank switch held its plates at vdd, so its drain-gate voltage reached the lv rating at 1.32 V, and the stress bench saved neither plate.
      - medium

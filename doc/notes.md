@@ -76,3 +76,17 @@ Recorded attempts on the margin (slow, 1.08 V, 125 C, nominal sample, code 7, Vt
 1. RF-mode varactor (80 fF at Vtune 0) and bank on the first-cut pair (Nx 2, Lg 150 pH, 0.8 mA replica): 0.99 (Rp 130 ohm, Rneg -131 ohm).
 2. Pair re-chosen by negative conductance per fF (Nx 3, Lg 20 pH, 58.7 fF Ccoup, replica 1.6 mA) on the first-cut bias: 1.33 (Rp 138 ohm, Rneg -104 ohm).
 3. The same with the new bias, which gives the replica its full current at 1.08 V, and the bank with one 5 kohm pull per plate instead of one per unit: 1.36 (Rp 124 ohm, Rneg -91 ohm, tank coil re-centred to 74 pH).
+
+## Phase noise set by the tank supply
+The model bench's first run (signoff sim, model bench, at tt 27 C, slow 125 C, slow -40 C and fast 125 C) estimates -63.1, -76.9, -72.2 and -61.3 dBc/Hz at 1 MHz, against the specification's -82 at slow and 125 C. Leeson's term alone gives -87.6 to -91.4 dBc/Hz and the Vtune path -95 to -108. The rest is frequency modulation from the centre tap. Its .noise density at 1 MHz is 190 to 270 nV/rtHz, and the frequency moves 0.9 to 4.6 GHz per volt of centre tap, because the varactor gates sit at the tank's DC, so a step of the centre tap moves the varactor as a step of Vtune would. Most of that noise is the error amplifier's own, multiplied by the regulator's gain of about 3.8 (18 nV/rtHz at vbp, 9 nV/rtHz at the regulator's reference, at tt). The fix we plan is to couple the varactor gates to the tank through cap_cmim and bias them through large rppd resistors from a filtered reference, which also lets the gate DC put Vtune 0.6 V mid-curve (band_vtune, chirp_high). It is not built yet, so phase_noise stays open.
+
+## Frequency depends on the time step in deep saturation
+The band bench's top edge of code 0 at tt read 64.43, 66.34, 67.02, 67.16, 67.22, 65.18 and 64.80 GHz at -40, 0, 20, 27, 35, 60 and 125 C, which no device explains: the varactor, the bank and the pair, each driven alone by sinusoids, change by under 1% over the same temperatures. The cause is numerical. The pair swings deep into saturation (forward VBC near 0.9 V, bases up to 1.1 V), where the HBT model's quasi-saturation term makes a transient depend on its time step. Driven alone by 67 GHz sinusoids, one pair transistor gives a fundamental collector current of 8.12, 8.06, 7.36 and 6.50 mA at a maximum step of 0.5, 0.1, 0.01 and 0.002 ps. The nominal bench at tt reads 61.41 GHz at the project's 0.5 ps, 62.24 at 0.05 ps and 63.47 at 0.01 ps, and does not settle as the step shrinks. The RF-mode MOS devices only expose it: their charge nodes force steps near 26 fs in parts of the cycle, so a small change of temperature or tolerance moves the run between step regimes.
+
+Tighter tolerances do not help. reltol 1e-5 costs 2 to 10 times the CPU and stops with 'timestep too small' at the first time point in the pair replica, and chgtol 1e-20 with trtol 1 stops in the pair near 55 ps. We keep method=gear, reltol 1e-4 and a 0.5 ps maximum step for every bench, and read every transient figure as that setting's answer, which may lie 1 to 3% below the small-step one at the nominal point and more with the bank switched off. The fix is in the circuit: a pair whose forward VBC stays below about 0.7 V, where the quasi-saturation term is small. That needs an amplitude control that limits the swing before the pair saturates, and is not built yet.
+
+## Varactor gates moved off the tank DC (trial)
+The band_vtune and chirp_high rows are missed because the varactor's C-V step lies below Vtune 0.6 V, and the phase_noise row because the centre tap's noise moves the varactor gates. Both come from the gates sitting at the tank's DC. We tried, on a copy of the design, coupling each varactor side to the tank through 0.5 pF of cap_cmim and biasing its gate through 20 kohm of rppd from vbp, filtered by 300 kohm of rhigh and 3 pF, with 28 fingers per side in place of 25. Code 3 at tt and 27 C (1.2 ns runs from the operating point) then reads 57.18, 59.31, 61.86, 62.80 and 63.10 GHz at Vtune 0, 0.3, 0.6, 0.9 and 1.2 V, against 57.46, 60.36, 62.71, 63.35 and 63.68 GHz without the change. The span holds, and the step moves up by about 0.15 V, but not to mid-range, because vbp is only about 0.9 V and no node above about 0.95 V can be held at 1.08 V without following the supply. The change also needs the model's varactor term, the devices and regulator benches and the drawn core to follow it, so it is not taken yet. Open with it: a trim that aims the code at 61 GHz near Vtune 0.45 V, where the chirp is centred on the curve, instead of at 0.6 V.
+
+## Frequency read before the pair had heated
+make drift (scripts/drift.py, run on fa85b83 with the bias revision that adds the vbb capacitor and the 800 ohm follower pull-up, before the coil below was changed) shows the tt frequency at code 3 and Vtune 0.6 V stepping from 61.44 GHz at 4 to 5 ns to 62.66 GHz by 7.5 ns and holding 62.69 GHz to 30 ns, while the power falls from 22.95 to 21.98 mW. At slow and 125 C the frequency moves only from 60.40 to 60.46 GHz. The nominal bench read both figures at 3 to 4 ns, so function_tt (61.43 GHz) was met only before the pair had heated; read at 9 to 10 ns it was 62.62 GHz, over the 62 GHz limit. The nominal bench now runs 10 ns and reads frequency and power over the last nanosecond. The tank coil went from 28.5 to 29.12 pH per half, which puts code 3 at 61.99 GHz at tt and leaves code 0 at Vtune 1.2 V at 63.08 GHz at slow and 125 C (cover_high), checked on one run each before the whole run. The window between the two rows is 0.15% of frequency, well inside the time-step uncertainty noted above.
