@@ -22,9 +22,10 @@ xqr xp br vss vss npn13G2 Nx=1
 * Three times the 2 kohm pair feed, because the replica carries a third of
 * one side's base current. The pair current then holds its density over beta.
 xrbr vbp br vss rppd w=0.5u l=10.8u
-* 40u with its n-well tied to vbp keeps the level shift, and so the replica's
-* forward VBC, near 0.5 V.
-xmfp vss xp vbp vbp sg13_lv_pmos w=40u l=0.13u ng=4
+* 80u with its n-well tied to vbp keeps the level shift, and so the replica's
+* forward VBC, near 0.47 V at tt (0.51 V at slow). At 40u it was 0.52 V, and a
+* transient from the operating point stalled in its first step at tt, 125 C.
+xmfp vss xp vbp vbp sg13_lv_pmos w=80u l=0.13u ng=8
 * 800 ohm pulls 150 uA into vbp at slow, more than the pair's base current
 * in saturation, so the follower never turns off. With the follower off, vbp
 * would follow vdd through this resistor and push the frequency.

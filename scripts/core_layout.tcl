@@ -62,12 +62,17 @@ proc at {cx offset} {
 # MOS with guard ring: drains strapped low, sources high, gate brought out
 # east and ring west. Magic's w is the width of one finger, where the
 # schematic's is the total.
-proc mos {type name w l nf x y nets {risers 1}} {
+proc mos {type name w l nf x y nets {risers 1} {bottom 1}} {
+    # With bottom 0 the gates have no bottom contact. The ring is then moved
+    # out to keep its pSD 0.3 um from the gates (pSD.j), and the device sits
+    # 0.095 um below the cell's centre.
+    set ring [expr {$bottom ? {} : {set_y_to_guard 0.4}}]
     lassign $nets drain gate source body
     set vias [expr {$drain eq $source ? {viadrn 100 viasrc 100} : {viadrn +40 viasrc -40}}]
     set place [place $name $x $y [list magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        guard 1 conn_gates 1 topc 1 botc 1 viagate 100 {*}$vias]]
+        guard 1 conn_gates 1 topc 1 botc $bottom viagate 100 {*}$vias {*}$ring]]
     lassign $place cx cy hw hh
+    if {!$bottom} {set cy [expr {$cy - 0.095}]}
     set pitch [expr {$l + 0.38}]
     set span [expr {$nf * $pitch / 2.0}]
     set end [expr {$w / 2.0 - 0.235}]
@@ -101,6 +106,7 @@ proc mos {type name w l nf x y nets {risers 1}} {
         }
     }
     set gy [expr {$cy + $w / 2.0 + 0.22}]
+    set ::gatey $gy
     rect metal2 [at $cx -$span] [expr {$gy - 0.145}] [at $cx [expr {$hw + 0.65}]] [expr {$gy + 0.145}]
     stack [at $cx [expr {$hw + 0.45}]] $gy 2 3
     term $gate [at $cx [expr {$hw + 0.45}]] $gy
@@ -209,8 +215,8 @@ proc npn {name x y nets {strap 1}} {
 # both edges where the tank halves use them.
 set half 55.0
 set both {vss ct vbp code0 code1 code2 off0 off1 off2}
-set spines(-1) [concat $both {p0 p1 p2 vdd iref pg na nb vgp pm xp xb tl}]
-set spines(1) [concat $both {n0 n1 n2 vbb refg fbg fb ref br eb cmz snub}]
+set spines(-1) [concat $both {vdd iref pg na nb vgp pm xp xb tl}]
+set spines(1) [concat $both {vbb refg fbg fb ref br eb cmz snub}]
 set wide {vss 2.0 vdd 2.0 ct 2.0} ;# the pair's current
 foreach side {-1 1} {
     set offset [expr {$half + 1.0}]
@@ -222,7 +228,6 @@ foreach side {-1 1} {
     set edge($side) $offset
 }
 set outer [expr {max($edge(-1), $edge(1))}]
-set strap 3.0
 set rowtop 0.0
 set rowy 0.0
 array set crossings {}
@@ -243,15 +248,20 @@ proc spined {net} {
 }
 
 # Tracks of nets that leave the channel run from their last riser to their
-# spines; the others, the tank nodes among them, end at their last riser.
+# spines. The others end at their last riser or at the last drop from the
+# rows above (::drops, net and x). An item "+d" widens the next gap by d um.
+set drops {}
 proc channel {tracks} {
-    foreach terminal $::terminals {
+    foreach terminal [concat $::terminals $::drops] {
         lassign $terminal net x
         lappend reach($net) $x
     }
-    foreach net {tp tn} side {-1 1} {lappend reach($net) [expr {$side * $::strap}]}
     set cursor [expr {$::rowtop + 1.2}]
     foreach item $tracks {
+        if {[string index $item 0] eq "+"} {
+            set cursor [expr {$cursor + [string range $item 1 end]}]
+            continue
+        }
         set nets [split $item /]
         set width [expr {[dict exists $::wide $item] ? [dict get $::wide $item] : 0.4}]
         set ty [expr {$cursor + $width / 2.0}]
@@ -272,6 +282,7 @@ proc channel {tracks} {
             }
             rect metal4 $from [expr {$ty - $width / 2.0}] $to [expr {$ty + $width / 2.0}]
             set ylevel($net) $ty
+            set ::track($net) $ty
             set ::ends($net) [list $from $to]
             lappend ::crossings($net) [list $ty $width]
         }
@@ -284,16 +295,21 @@ proc channel {tracks} {
         rect metal3 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] $ty
         stack $x $ty 3 4
     }
+    set ::risers $::terminals
     set ::terminals {}
+    set ::drops {}
     set ::rowy [expr {$cursor + 0.8}]
     set ::rowtop $::rowy
 }
 
-# Tank strap from a Metal4 track up to TopMetal2
-proc tank_stack {x y} {
-    stack $x $y 4 5
-    square metal5 $x $y 0.41
-    square via5 $x $y 0.31
+# Tank tap from metal "from" up to TopMetal2. On a plate strip (from 6) it
+# must not reach down to Metal5, which is the bottom plate there.
+proc tank_stack {x y from} {
+    if {$from < 6} {
+        stack $x $y $from 5
+        square metal5 $x $y 0.41
+        square via5 $x $y 0.31
+    }
     square metal6 $x $y 1.0
     square metal7 $x $y 1.0
     square via6 $x $y 0.95
@@ -329,7 +345,7 @@ set y $rowy
 set x [mos pmos xp3 8 0.25 4 [expr {$x + 1}] $y {pm pm vdd vdd}]
 set x [mos pmos xp4 8 0.25 4 [expr {$x + 2}] $y {vgp pm vdd vdd}]
 set x [mos pmos xpass 10 0.13 30 [expr {$x + 2}] $y {ct vgp vdd vdd} 6]
-set x [mos pmos xmfp 10 0.13 4 [expr {$x + 2}] $y {vss xp vbp vbp}]
+set x [mos pmos xmfp 10 0.13 8 [expr {$x + 2}] $y {vss xp vbp vbp}]
 set x [mos pmos xmfb 10 0.13 4 [expr {$x + 2}] $y {vss xb vbb vbb}]
 set x [small pmos xms 0.15 [expr {$x + 2.5}] [expr {$y + 2.5}] {fb vgp vdd vdd}]
 foreach bit {0 1 2} {
@@ -373,12 +389,161 @@ set x [npn xqb [expr {$x + 2}] $y {xb vbb eb}]
 channel {xp xb vbb vgp cmz snub br eb vss}
 
 # The rows below are drawn once per tank half, tp and the left half first,
-# the tn half as its mirror image.
+# the tn half as its mirror image. They sit above the bias, where the coil
+# lands, and their tank nodes stay out of the channels.
+set spinex 11.14 ;# over the middle pair collector
+
+# PLATE GEOMETRY
+# Units of 3.8 um lie on a 4.2 um pitch from 1 um off the axis. Each bottom
+# plate drops on Metal3 from below its MIM to its track in the switch
+# channel. The drops are placed off the unit centres, in the gaps between the
+# switch risers.
+set platerow(b) {vss p1 p0 p1 vss}
+set platerow(a) {vss p2 p2 p2 p2 vss}
+array set platedrop {b,1 -0.15 b,2 -0.35 b,3 -0.55 b,4 -1.1 a,2 1.12 a,5 -1.5}
+proc unitx {index} {
+    return [expr {2.9 + 4.2 * $index}]
+}
+# Drops of the left half, mirrored for the right. The inner dummies join at
+# the axis, and p2 is bridged on Metal5 and drops once.
+set platedrops {}
+foreach row {b a} {
+    set units $platerow($row)
+    set last [expr {[llength $units] - 1}]
+    lappend platedrops [list vss 0.0] [list vss [expr {[unitx $last] + 3.5}]]
+    for {set index 1} {$index <= $last} {incr index} {
+        set unit [lindex $units $index]
+        if {![info exists platedrop($row,$index)]} continue
+        lappend platedrops [list $unit [expr {[unitx $index] + $platedrop($row,$index)}]]
+    }
+}
+
+# BANK SWITCHES AND PULLS
+# The switches on the right have their drains on n, so that the two plates
+# of every weight see the same wiring.
+set y $rowy
+set x -18.15
+foreach bit {2 1 2} unit {a a b} mirror {d b c} {
+    set side -1
+    mos nmos xs$bit$mirror 7.5 0.13 3 $x $y [list n$bit code$bit p$bit vss]
+    set side 1
+    set x [mos nmos xs$bit$unit 7.5 0.13 3 $x $y [list p$bit code$bit n$bit vss]]
+    set x [expr {$x + 2.0}]
+}
+mos nmos xs0a 7.5 0.13 3 $x $y {p0 code0 n0 vss}
+# The pulls are stacked, 1 um apart in x, with their plate ends inwards
+foreach side {-1 1} pull {xrp xrn} plate {p n} {
+    foreach bit {0 1 2} {
+        res rppd $pull$bit 0.5 10 [expr {19.6 + $bit}] [expr {$y + 1.5 * $bit}] [list off$bit $plate$bit]
+    }
+}
+set side 1
+foreach drop $platedrops {
+    lassign $drop net x
+    lappend drops [list $net [expr {-$x}]] [list [string map {p n} $net] $x]
+}
+set switchdrops $drops
+# The plate tracks lie next to the switches, 1 um apart to keep their
+# coupling low
+channel {p2 +0.6 n2 +0.6 p1 +0.6 n1 +0.6 p0 +0.6 n0 +0.6 vss code0 code1 code2 off0 off1 off2}
+
+# Drops must clear every riser and every other drop by 0.6 um, the width of
+# a via pad and the Metal3 space
+foreach drop $switchdrops {
+    lassign $drop net x
+    foreach riser [concat $risers $switchdrops] {
+        lassign $riser other rx
+        if {abs($rx - $x) > 0.01 && abs($rx - $x) < 0.6} {error "$net drop at $x meets $other at $rx"}
+    }
+}
+
+# BANK PLATES
+# Each half is one row of the four MSB units and one row of the LSB and the
+# two middle units, with a shorted dummy at both ends of each row. The top
+# plates of a row share one TopMetal1 strip under the spine.
+set platerows {}
+set y $rowy
+foreach row {b a} {
+    set units $platerow($row)
+    set last [expr {[llength $units] - 1}]
+    set cy [expr {$y + 1.9}]
+    lappend platerows $cy
+    foreach side {-1 1} tank {tp tn} {
+        set index 0
+        foreach unit $units {
+            set plate [expr {$side < 0 ? $unit : [string map {p n} $unit]}]
+            place xc$tank$row$index [expr {[unitx $index] - 1.9}] $y {magic::gencell sg13g2::cap_cmim $name w 2.6 l 2.6}
+            set ux [expr {$side * [unitx $index]}]
+            if {$unit ne "vss"} {
+                if {[info exists platedrop($row,$index)]} {
+                    set bx [expr {$ux + $side * $platedrop($row,$index)}]
+                    stack $bx [expr {$cy - 1.65}] 3 5
+                    rect metal3 [expr {$bx - 0.13}] $track($plate) [expr {$bx + 0.13}] [expr {$cy - 1.65}]
+                    stack $bx $track($plate) 3 4
+                }
+                if {$unit eq "p2" && $index < $last - 1} {
+                    rect metal5 [expr {$ux + $side * 1.8}] [expr {$cy - 0.5}] [expr {$ux + $side * 2.4}] [expr {$cy + 0.5}]
+                }
+            }
+            incr index
+        }
+
+        # Tank strip over the top plates
+        rect metal6 [expr {$side * ([unitx 1] - 1.1)}] [expr {$cy - 1.1}] [expr {$side * ([unitx [expr {$last - 1}]] + 1.1)}] [expr {$cy + 1.1}]
+
+        # Outer dummy: top led out on TopMetal1, both plates dropped to vss
+        set ux [expr {$side * [unitx $last]}]
+        rect metal6 [expr {$ux + $side * 1.1}] [expr {$cy - 0.82}] [expr {$ux + $side * 4.5}] [expr {$cy + 0.82}]
+        set tx [expr {$ux + $side * 3.5}]
+        square metal5 $tx $cy 0.41
+        square via5 $tx $cy 0.31
+        foreach dx [list 3.5 $platedrop($row,$last)] dy {0 -1.65} {
+            set dx [expr {$ux + $side * $dx}]
+            stack $dx [expr {$cy + $dy}] 3 5
+            rect metal3 [expr {$dx - 0.13}] $track(vss) [expr {$dx + 0.13}] [expr {$cy + $dy}]
+            stack $dx $track(vss) 3 4
+        }
+    }
+
+    # Inner dummies of both halves: top and bottom plates joined across the axis
+    rect metal6 [expr {-[unitx 0] - 1.1}] [expr {$cy - 1.1}] [expr {[unitx 0] + 1.1}] [expr {$cy + 1.1}]
+    rect metal5 -1.2 [expr {$cy - 0.41}] 1.2 [expr {$cy + 0.41}]
+    square via5 0 $cy 0.31
+    stack 0 $cy 3 5
+    rect metal3 -0.13 $track(vss) 0.13 $cy
+    stack 0 $track(vss) 3 4
+    set y [expr {$y + 4.4}]
+}
+set side 1
+set rowtop [expr {$y - 0.6}]
+
+# VARACTORS
+# The gate strap crosses the spine, where a stub takes it straight up. The
+# gates are contacted at the top only. A bottom strap would be fed through
+# the fingers alone, so it would add about 6 fF per side and no drive.
+set y [expr {$rowtop + 1.0}]
+foreach side {-1 1} tank {tp tn} name {xvp xvn} {
+    mos nmos $name 1.25 0.13 25 [expr {$spinex - 7.345}] $y [list vtune $tank vtune vss] 1 0
+    set sx [expr {$side * $spinex}]
+    rect metal2 [expr {$sx - 0.2}] [expr {$gatey - 0.145}] [expr {$sx + 0.2}] [expr {$gatey + 0.75}]
+    tank_stack $sx [expr {$gatey + 0.55}] 2
+}
+set terminals [lsearch -all -inline -not -regexp $terminals {^t[pn] }]
+set side 1
+set vartop $rowtop
 
 # CROSS-COUPLED PAIR
 # Three single-emitter cells make each Nx 3 transistor. A shorted dummy cell
-# closes each row, so every emitter sees a neighbour on both sides.
-set y $rowy
+# closes each row, so every emitter sees a neighbour on both sides. The
+# collectors are joined on Metal5 and taken up at the middle one. The row
+# is the top one, and its risers drop to the channel that it shares with the
+# varactors, so nothing but the spines lies above the collectors.
+# Shared channel height
+set tracks {vtune vss b1/b2 gp/gn vbp}
+set y [expr {$vartop + 1.2 + 0.8}]
+foreach item $tracks {
+    set y [expr {$y + ([dict exists $wide $item] ? [dict get $wide $item] : 0.4) + 0.4}]
+}
 set side -1
 npn xq1a 1.0 $y {tp b1 vss}
 npn xq1b 8.56 $y {tp b1 vss}
@@ -393,57 +558,20 @@ npn xq2c 16.12 $y {tn b2 vss}
 npn xq2d 23.68 $y {vss vss vss}
 res rppd xrb2 0.5 3.6 32.24 $y {vbp b2}
 mim xcc2 6.2 38.8 $y {gn b2}
-channel {tp/tn b1/b2 gp/gn vbp vss}
-
-# BANK SWITCHES AND PULLS
-set y $rowy
-set x -18.15
-foreach bit {2 1 2} unit {a a b} mirror {d b c} {
-    set side -1
-    mos nmos xs$bit$mirror 7.5 0.13 3 $x $y [list p$bit code$bit n$bit vss]
-    set side 1
-    set x [mos nmos xs$bit$unit 7.5 0.13 3 $x $y [list p$bit code$bit n$bit vss]]
-    set x [expr {$x + 2.0}]
+set yc [expr {$y + 4.71}]
+foreach terminal [lsearch -all -inline -regexp $terminals {^t[pn] }] {
+    stack [lindex $terminal 1] $yc 3 5
 }
-mos nmos xs0a 7.5 0.13 3 $x $y {p0 code0 n0 vss}
-foreach side {-1 1} pull {xrp xrn} plate {p n} {
-    set x 19.6
-    foreach bit {0 1 2} {
-        set x [res rppd $pull$bit 0.5 10 $x $y [list $plate$bit off$bit]]
-        set x [expr {$x + 1.0}]
-    }
+foreach side {-1 1} {
+    rect metal5 [expr {$side * 3.28}] [expr {$yc - 0.3}] [expr {$side * 19.0}] [expr {$yc + 0.3}]
+    tank_stack [expr {$side * $spinex}] $yc 5
 }
+set terminals [lsearch -all -inline -not -regexp $terminals {^t[pn] }]
 set side 1
-# vss between the plate nodes keeps the two halves' coupling equal
-channel {vss p2 p1 p0 vss n0 n1 n2 vss code0 code1 code2 off0 off1 off2}
-
-# BANK PLATES
-# Each half is one row of the four MSB units and one row of the LSB and the
-# two middle units, with a shorted dummy at both ends of each row.
-foreach units {{vss p2 p2 p2 p2 vss} {vss p1 p0 p1 vss}} tracks {{tp/tn p2/n2 vss} {tp/tn p1/n1 p0/n0 vss}} row {a b} {
-    set y $rowy
-    foreach side {-1 1} tank {tp tn} {
-        set x 5.5
-        set index 0
-        foreach unit $units {
-            set plate [expr {$side < 0 ? $unit : [string map {p n} $unit]}]
-            set top [expr {$unit eq "vss" ? "vss" : $tank}]
-            set x [mim xc$tank$row$index 2.6 $x $y [list $top $plate]]
-            set x [expr {$x + 1.4}]
-            incr index
-        }
-    }
-    set side 1
-    channel $tracks
-}
-
-# VARACTORS
-set y $rowy
-foreach side {-1 1} tank {tp tn} name {xvp xvn} {
-    mos nmos $name 1.25 0.13 25 5.0 $y [list vtune $tank vtune vss]
-}
-set side 1
-channel {tp/tn vtune vss}
+set pairtop $rowtop
+set rowtop $vartop
+channel $tracks
+set rowy $pairtop
 
 # SPINES
 foreach side {-1 1} {
@@ -459,13 +587,14 @@ foreach side {-1 1} {
     }
 }
 
-# TANK NODES
-set top [expr {$rowy + 2.0}]
-foreach net {tp tn} side {-1 1} {
-    set sx [expr {$side * $strap}]
-    set levels [lsort -real [lmap level $crossings($net) {lindex $level 0}]]
-    foreach level $levels {tank_stack $sx $level}
-    rect metal7 [expr {$sx - 1.0}] [expr {[lindex $levels 0] - 1.0}] [expr {$sx + 1.0}] $top
+# TANK SPINES
+# One TopMetal2 spine per half joins the plate strips, the varactor gate and
+# the pair collectors, and carries the pin at the top edge for the coil.
+set top [expr {$rowy + 1.0}]
+foreach side {-1 1} {
+    set sx [expr {$side * $spinex}]
+    foreach strip $platerows {tank_stack $sx $strip 6}
+    rect metal7 [expr {$sx - 1.0}] [expr {[lindex $platerows 0] - 1.0}] [expr {$sx + 1.0}] $top
 }
 
 # PINS
@@ -475,7 +604,7 @@ proc pin {net layer x y} {
     select area label
     port make
 }
-foreach net {tp tn} side {-1 1} {pin $net metal7 [expr {$side * $strap}] [expr {$top - 0.5}]}
+foreach net {tp tn} side {-1 1} {pin $net metal7 [expr {$side * $spinex}] [expr {$top - 0.5}]}
 foreach net {ct iref code0 code1 code2 vbb vdd vss} {
     set side [expr {[lsearch $spines(-1) $net] >= 0 ? -1 : 1}]
     pin $net metal3 [expr {$side * [lindex $spine($side,$net) 0]}] [lindex [lsort -real -index 0 $crossings($net)] 0 0]
