@@ -21,7 +21,7 @@ Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip
     tp, tn --> Cc --> common-emitter buffer, rsil loads --> lop, lon
 ```
 
-The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. The rows of the specification still run on the schematic, because the drawn tank wiring carries about 52 fF per side against the 10 fF the schematic estimates (signoff/pending). Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
+The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. The rows of the specification still run on the schematic, because the drawn tank wiring carries 17.3 fF per side against the 10 fF the schematic estimates, and the band has not been re-centred on the extracted core yet (signoff/pending). Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
 
 ![Drawn core](doc/core_layout.png)
 
