@@ -92,4 +92,4 @@ The band_vtune and chirp_high rows are missed because the varactor's C-V step li
 make drift (scripts/drift.py, run on fa85b83 with the bias revision that adds the vbb capacitor and the 800 ohm follower pull-up, before the coil below was changed) shows the tt frequency at code 3 and Vtune 0.6 V stepping from 61.44 GHz at 4 to 5 ns to 62.66 GHz by 7.5 ns and holding 62.69 GHz to 30 ns, while the power falls from 22.95 to 21.98 mW. At slow and 125 C the frequency moves only from 60.40 to 60.46 GHz. The nominal bench read both figures at 3 to 4 ns, so function_tt (61.43 GHz) was met only before the pair had heated; read at 9 to 10 ns it was 62.62 GHz, over the 62 GHz limit. The nominal bench now runs 10 ns and reads frequency and power over the last nanosecond. The tank coil went from 28.5 to 29.12 pH per half, which puts code 3 at 61.99 GHz at tt and leaves code 0 at Vtune 1.2 V at 63.08 GHz at slow and 125 C (cover_high), checked on one run each before the whole run. The window between the two rows is 0.15% of frequency, well inside the time-step uncertainty noted above.
 
 ## Model agreement against the time step
-The model bench first missed model_agreement at tt (2.16% at code 7, Vtune 0, clean-clone CI run of c9961af), while slow and fast stayed under 1%. Per code, the transistor runs implied 5 to 6 fF per bank unit against the 4.4 fF of its AC run. The cause is the time step again. At the project's 0.5 ps maximum step, the off switches' RF-mode charge nodes force steps near 25 fs, an on switch lets the solver take long steps, and the saturated pair then reads about 1.5 fF more per unit switched on. Driven by the same tank waveform, the pair's capacitance with code 7 beside it fell from 10.8 to 1.1 fF above its code 0 value at 25 fs. We tried the model's own transistor runs at a 25 fs maximum step (1 ns long), with the pair's lag taken as a fixed 1 ps delay of its negative conductance and the bank's loss per unit: the error fell to 0.42% at tt, 0.49% at slow (-40 C), 0.73% at fast, and the MSB fault raised it to 4.21% at tt. That bench costs about 10 CPU minutes per corner against 3 to 4, which the CI budget cannot carry, and its transistor runs would no longer share the band bench's settings. It is not taken. The fix that serves both is the pair's saturation, which removes the step dependence.
+The model bench first missed model_agreement at tt (2.16% at code 7, Vtune 0, clean-clone CI run of c9961af), while slow and fast stayed under 1%. Per code, the transistor runs implied 5 to 6 fF per bank unit against the 4.4 fF of its AC run. The cause is the time step again. At the project's 0.5 ps maximum step, the off switches' RF-mode charge nodes force steps near 25 fs, an on switch lets the solver take long steps, and the saturated pair then reads about 1.5 fF more per unit switched on. Driven by the same tank waveform, the pair's capacitance with code 7 beside it fell from 10.8 to 1.1 fF above its code 0 value at 25 fs. We tried the model's own transistor runs at a 25 fs maximum step (1 ns long), with the pair's lag taken as a fixed 1 ps delay of its negative conductance and the bank's loss per unit: the error fell to 0.42% at tt, 0.49% at slow (-40 C), 0.73% at fast, and the MSB fault raised it to 4.21% at tt. That bench costs 6 to 10 CPU minutes per corner against 3 to 4, which the CI budget cannot carry, and its transistor runs would no longer share the band bench's settings. It is not taken. The fix that serves both is the pair's saturation, which removes the step dependence.
