@@ -89,7 +89,7 @@ Tighter tolerances do not help. reltol 1e-5 costs 2 to 10 times the CPU and stop
 The band_vtune and chirp_high rows are missed because the varactor's C-V step lies below Vtune 0.6 V, and the phase_noise row because the centre tap's noise moves the varactor gates. Both come from the gates sitting at the tank's DC. We tried, on a copy of the design, coupling each varactor side to the tank through 0.5 pF of cap_cmim and biasing its gate through 20 kohm of rppd from vbp, filtered by 300 kohm of rhigh and 3 pF, with 28 fingers per side in place of 25. Code 3 at tt and 27 C (1.2 ns runs from the operating point) then reads 57.18, 59.31, 61.86, 62.80 and 63.10 GHz at Vtune 0, 0.3, 0.6, 0.9 and 1.2 V, against 57.46, 60.36, 62.71, 63.35 and 63.68 GHz without the change. The span holds, and the step moves up by about 0.15 V, but not to mid-range, because vbp is only about 0.9 V and no node above about 0.95 V can be held at 1.08 V without following the supply. The change also needs the model's varactor term, the devices and regulator benches and the drawn core to follow it, so it is not taken yet. Open with it: a trim that aims the code at 61 GHz near Vtune 0.45 V, where the chirp is centred on the curve, instead of at 0.6 V.
 
 ## Frequency read before the pair had heated
-make drift (scripts/drift.py, run on fa85b83 with the bias revision that adds the vbb capacitor and the 800 ohm follower pull-up, before the coil below was changed) shows the tt frequency at code 3 and Vtune 0.6 V stepping from 61.44 GHz at 4 to 5 ns to 62.66 GHz by 7.5 ns and holding 62.69 GHz to 30 ns, while the power falls from 22.95 to 21.98 mW. At slow and 125 C the frequency moves only from 60.40 to 60.46 GHz. The nominal bench read both figures at 3 to 4 ns, so function_tt (61.43 GHz) was met only before the pair had heated; read at 9 to 10 ns it was 62.62 GHz, over the 62 GHz limit. The nominal bench now runs 10 ns and reads frequency and power over the last nanosecond. The tank coil went from 28.5 to 29.12 pH per half, which puts code 3 at 61.99 GHz at tt and leaves code 0 at Vtune 1.2 V at 63.08 GHz at slow and 125 C (cover_high), checked on one run each before the whole run. The window between the two rows is 0.15% of frequency, well inside the time-step uncertainty noted above.
+make drift (scripts/drift.py, run on fa85b83 with the bias revision that adds the vbb capacitor and the 800 ohm follower pull-up, before the coil below was changed) shows the tt frequency at code 3 and Vtune 0.6 V stepping from 61.44 GHz at 4 to 5 ns to 62.66 GHz by 7.5 ns and holding 62.69 GHz to 30 ns, while the power falls from 22.95 to 21.98 mW. At slow and 125 C the frequency moves only from 60.40 to 60.46 GHz. The nominal bench read both figures at 3 to 4 ns, so function_tt (61.43 GHz) was met only before the pair had heated; read at 9 to 10 ns it was 62.62 GHz, over the 62 GHz limit. The nominal bench now runs 10 ns and reads frequency and power over the last nanosecond. The tank coil went from 28.5 to 29.12 pH per half, which puts code 3 at 61.99 GHz at tt and leaves code 0 at Vtune 1.2 V at 63.08 GHz at slow and 125 C (cover_high), checked on one run each before the whole run. After the replica follower was widened, the clean-clone CI run of 20dd8f1 read 62.018 GHz for code 3 at tt and 63.103 GHz for the highest band edge at slow and 125 C, so the halves went to 29.18 pH, the middle of the window between the two rows. That window is 0.14% of frequency, well inside the time-step uncertainty noted above.
 
 ## Model agreement against the time step
 The model bench first missed model_agreement at tt (2.16% at code 7, Vtune 0, clean-clone CI run of c9961af), while slow and fast stayed under 1%. Per code, the transistor runs implied 5 to 6 fF per bank unit against the 4.4 fF of its AC run. The cause is the time step again. At the project's 0.5 ps maximum step, the off switches' RF-mode charge nodes force steps near 25 fs, an on switch lets the solver take long steps, and the saturated pair then reads about 1.5 fF more per unit switched on. Driven by the same tank waveform, the pair's capacitance with code 7 beside it fell from 10.8 to 1.1 fF above its code 0 value at 25 fs. We tried the model's own transistor runs at a 25 fs maximum step (1 ns long), with the pair's lag taken as a fixed 1 ps delay of its negative conductance and the bank's loss per unit: the error fell to 0.42% at tt, 0.49% at slow (-40 C), 0.73% at fast, and the MSB fault raised it to 4.21% at tt. That bench costs 6 to 10 CPU minutes per corner against 3 to 4, which the CI budget cannot carry, and its transistor runs would no longer share the band bench's settings. It is not taken. The fix that serves both is the pair's saturation, which removes the step dependence.
