@@ -16,7 +16,7 @@ xmp0 pg pg vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 * 1.08 V where a diode-connected replica at 0.95 V would leave only 0.13 V.
 * A PMOS follower closes the loop from the collector to vbp. Every PMOS mirror
 * copy uses the 5u finger of the diode, because a wider finger mirrors low.
-* 115u gives the Nx 1 replica 1.0 mA at slow, and each pair emitter 1.07 mA.
+* 115u gives the Nx 1 replica 1.03 mA at slow, and each pair emitter 1.08 mA.
 xmp1 xp pg vdd vdd sg13_lv_pmos w=115u l=0.25u ng=23
 xqr xp br vss vss npn13G2 Nx=1
 * Three times the 2 kohm pair feed, because the replica carries a third of
