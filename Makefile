@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test lg-sweep drift crossings signoff results datasheet layout layout-png clean
+.PHONY: all setup sim test lg-sweep drift crossings signoff results datasheet layout extract layout-png clean
 
 all: test
 
@@ -54,6 +54,13 @@ datasheet: $(STAMP)
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/core_layout.tcl < /dev/null
 	klayout -b -r scripts/core_extblock.py -rd gds=build/layout/core.gds
+
+# The extracted core as signoff/cunris.toml simulates it. The kit's RF-mode
+# MOS costs CPU per instance, so parallel fingers are merged back into one
+# device with m, as the schematic has them.
+extract: layout $(STAMP)
+	signoff extract signoff/core.toml core
+	$(PY) scripts/core_reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 # doc/core_layout.png is generated from the drawn core
 layout-png: layout

@@ -11,7 +11,7 @@ from cunris.runs import SimulationError, deck, simulate
 CODES = range(8)
 TUNE_LOW, TUNE_HIGH = 0.0, 1.2
 TRIM_TUNE = 0.6
-TARGET_GHZ = 61.0
+TARGET_GHZ = trim.TARGET_GHZ
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
 
     # TRIM AT 27 C AND 1.2 V
     measured = [(code, simulate(folder, f"trim_code{code}", lambda ns: deck(code, TRIM_TUNE, 1.2, 27, ns))[0]) for code in (7, 0)]
-    chosen, _ = trim.choose_code(measured, TARGET_GHZ)
+    chosen, _ = trim.choose_code(measured, trim.AIM_GHZ)
     print(f"trim: code 0 {measured[1][1]:.3f} GHz, code 7 {measured[0][1]:.3f} GHz, chosen code {chosen}")
 
     # BAND EDGES AT THIS CORNER

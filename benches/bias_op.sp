@@ -1,5 +1,4 @@
 Cunris bias operating point: branch currents and current source headroom, oscillation not started
-.include circuits/cunris.spice
 .include benches/fixture.spice
 
 * SUPPLIES
@@ -16,7 +15,10 @@ vset vset 0 dc 0.6
 xtune vtune vset 0 tune_source
 
 * DUT AND LOAD
-xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris
+* The operating point is taken on the core's schematic, because the extracted
+* netlist renumbers the devices that the probes below name. Its extraction
+* adds capacitance only, so the operating point is the same.
+xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris_schematic
 xload lop lon 0 lo_load
 
 .control
@@ -24,9 +26,9 @@ op
 
 * NODES
 let iref_v = v(iref)
-let vbp_v = v(xdut.vbp)
-let vbb_v = v(xdut.vbb)
-let ct_v = v(xdut.ct)
+let vbp_v = v(xdut.xtop.xcore.vbp)
+let vbb_v = v(xdut.xtop.vbb)
+let ct_v = v(xdut.xtop.ct)
 echo "iref_v = $&iref_v"
 echo "vbp_v = $&vbp_v"
 echo "vbb_v = $&vbb_v"
@@ -34,15 +36,15 @@ echo "ct_v = $&ct_v"
 
 * BRANCH CURRENTS
 let i_iref_ma = i(viref) * 1e3
-let i_pair_ma = @q.xdut.xpair.xq1.qnpn13g2[ic] * 1e3
+let i_pair_ma = @q.xdut.xtop.xcore.xpair.xq1.qnpn13g2[ic] * 1e3
 let i_pair_emitter_ma = i_pair_ma / 3
-let i_buffer_ma = @q.xdut.xbuf.xqp.qnpn13g2[ic] * 1e3
-let i_pair_replica_ma = @q.xdut.xbias.xqr.qnpn13g2[ic] * 1e3
-let i_buffer_replica_ma = @q.xdut.xbias.xqb.qnpn13g2[ic] * 1e3
-let i_multiplier_ma = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] * 1e3
-let i_amp_tail_ma = (@n.xdut.xbias.xm1.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm2.nsg13_lv_pmos[ids]) * 1e3
-let i_amp_output_ma = @n.xdut.xbias.xn3.nsg13_lv_nmos[ids] * 1e3
-let i_pass_ma = @n.xdut.xbias.xpass.nsg13_lv_pmos[ids] * 1e3
+let i_buffer_ma = @q.xdut.xtop.xbuf.xqp.qnpn13g2[ic] * 1e3
+let i_pair_replica_ma = @q.xdut.xtop.xcore.xbias.xqr.qnpn13g2[ic] * 1e3
+let i_buffer_replica_ma = @q.xdut.xtop.xcore.xbias.xqb.qnpn13g2[ic] * 1e3
+let i_multiplier_ma = @n.xdut.xtop.xcore.xbias.xmn1.nsg13_lv_nmos[ids] * 1e3
+let i_amp_tail_ma = (@n.xdut.xtop.xcore.xbias.xm1.nsg13_lv_pmos[ids] + @n.xdut.xtop.xcore.xbias.xm2.nsg13_lv_pmos[ids]) * 1e3
+let i_amp_output_ma = @n.xdut.xtop.xcore.xbias.xn3.nsg13_lv_nmos[ids] * 1e3
+let i_pass_ma = @n.xdut.xtop.xcore.xbias.xpass.nsg13_lv_pmos[ids] * 1e3
 let i_supply_ma = -i(vdd) * 1e3
 echo "i_iref_ma = $&i_iref_ma"
 echo "i_pair_ma = $&i_pair_ma"
@@ -61,25 +63,25 @@ echo "i_supply_ma = $&i_supply_ma"
 * xmn1 is the multiplier, xmp1 and xmp2 feed the replicas, xmpt is the
 * amplifier tail and xn3, xp4 and xn4 are the amplifier's output mirrors.
 let headroom_min_mv = 1e6
-let headroom_xmn1_mv = (abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss])) * 1e3
+let headroom_xmn1_mv = (abs(@n.xdut.xtop.xcore.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xmn1.nsg13_lv_nmos[vdss])) * 1e3
 echo "headroom_xmn1_mv = $&headroom_xmn1_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xmn1_mv - abs(headroom_min_mv - headroom_xmn1_mv)) / 2
-let headroom_xn3_mv = (abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xn3.nsg13_lv_nmos[vdss])) * 1e3
+let headroom_xn3_mv = (abs(@n.xdut.xtop.xcore.xbias.xn3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xn3.nsg13_lv_nmos[vdss])) * 1e3
 echo "headroom_xn3_mv = $&headroom_xn3_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xn3_mv - abs(headroom_min_mv - headroom_xn3_mv)) / 2
-let headroom_xn4_mv = (abs(@n.xdut.xbias.xn4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xn4.nsg13_lv_nmos[vdss])) * 1e3
+let headroom_xn4_mv = (abs(@n.xdut.xtop.xcore.xbias.xn4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xn4.nsg13_lv_nmos[vdss])) * 1e3
 echo "headroom_xn4_mv = $&headroom_xn4_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xn4_mv - abs(headroom_min_mv - headroom_xn4_mv)) / 2
-let headroom_xmp1_mv = (abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss])) * 1e3
+let headroom_xmp1_mv = (abs(@n.xdut.xtop.xcore.xbias.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xmp1.nsg13_lv_pmos[vdss])) * 1e3
 echo "headroom_xmp1_mv = $&headroom_xmp1_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xmp1_mv - abs(headroom_min_mv - headroom_xmp1_mv)) / 2
-let headroom_xmp2_mv = (abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])) * 1e3
+let headroom_xmp2_mv = (abs(@n.xdut.xtop.xcore.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xmp2.nsg13_lv_pmos[vdss])) * 1e3
 echo "headroom_xmp2_mv = $&headroom_xmp2_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xmp2_mv - abs(headroom_min_mv - headroom_xmp2_mv)) / 2
-let headroom_xmpt_mv = (abs(@n.xdut.xbias.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpt.nsg13_lv_pmos[vdss])) * 1e3
+let headroom_xmpt_mv = (abs(@n.xdut.xtop.xcore.xbias.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xmpt.nsg13_lv_pmos[vdss])) * 1e3
 echo "headroom_xmpt_mv = $&headroom_xmpt_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xmpt_mv - abs(headroom_min_mv - headroom_xmpt_mv)) / 2
-let headroom_xp4_mv = (abs(@n.xdut.xbias.xp4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xp4.nsg13_lv_pmos[vdss])) * 1e3
+let headroom_xp4_mv = (abs(@n.xdut.xtop.xcore.xbias.xp4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtop.xcore.xbias.xp4.nsg13_lv_pmos[vdss])) * 1e3
 echo "headroom_xp4_mv = $&headroom_xp4_mv"
 let headroom_min_mv = (headroom_min_mv + headroom_xp4_mv - abs(headroom_min_mv - headroom_xp4_mv)) / 2
 echo "headroom_min_mv = $&headroom_min_mv"

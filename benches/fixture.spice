@@ -43,3 +43,18 @@ xcn lon vss cap_cmim w=4.47u l=4.47u
 .subckt tank_kick p n
 ihold p n dc 0 pwl(0 0 100p 37u 800p 37u 810p 0)
 .ends tank_kick
+
+* START-UP DRIVE
+* The 100 ps supply ramp, the SoC reference from zero, code 3, Vtune 0.6 V
+* and the LO load, as the start-up benches see them.
+.subckt startup_drive vdd vtune iref code0 code1 code2 lop lon vss
+vdd vdd vss dc {vdd} pwl(0 0 100p {vdd})
+vsoc vsoc vss dc {vdd} pwl(0 0 100p {vdd})
+xref iref vsoc vss soc_iref
+xc0 code0 vdd vss code_bit
+xc1 code1 vdd vss code_bit
+xc2 code2 vss vss code_bit
+vset vset vss dc 0.6
+xtune vtune vset vss tune_source
+xload lop lon vss lo_load
+.ends startup_drive

@@ -57,7 +57,7 @@ def tank_swing(run):
 def block_deck(frequency, tank_dc):
     """AC runs of the tank devices at the oscillation frequency and .noise of the active blocks."""
     lines = [
-        "Cunris model blocks: coil, bank and buffer input by AC, active blocks by noise",
+        "Cunris model blocks: coil, bank, core and buffer input by AC, active blocks by noise",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches/fixture.spice'}",
@@ -80,6 +80,24 @@ def block_deck(frequency, tank_dc):
         lines += [f"vbp{code} bp{code} 0 dc {tank_dc:.4f} ac 1", f"vbn{code} bn{code} 0 dc {tank_dc:.4f} ac 1 180"]
         lines += [f"xb{code}{bit} b{code}{bit} {'vdd' if code >> bit & 1 else '0'} 0 code_bit" for bit in range(3)]
         lines.append(f"xbank{code} bp{code} bn{code} b{code}0 b{code}1 b{code}2 bct vdd 0 bank")
+    lines += [
+        "",
+        "* BANK STEP ON THE CORE",
+        "* Two copies of the core at codes 0 and 1 with the bias off and the centre",
+        "* tap held at the tank DC. Only the LSB differs, so the difference of",
+        "* their tank capacitance is the LSB step with the drawn plate wiring.",
+        "vcct cct 0 dc {:.4f}".format(tank_dc),
+        "vctune ctune 0 dc 0.6",
+    ]
+    for code in (0, 1):
+        lines += [f"vcp{code} cp{code} 0 dc {tank_dc:.4f} ac 1", f"vcn{code} cn{code} 0 dc {tank_dc:.4f} ac 1 180"]
+        lines += [f"xcb{code}{bit} cb{code}{bit} {'vdd' if code >> bit & 1 else '0'} 0 code_bit" for bit in range(3)]
+        lines += [
+            f"xclgp{code} cn{code} cgp{code} coil_lg lg=20p",
+            f"xclgn{code} cp{code} cgn{code} coil_lg lg=20p",
+            f"xcore{code} cp{code} cn{code} cgp{code} cgn{code} cct ctune 0 cb{code}0 cb{code}1 cb{code}2 "
+            f"cvbb{code} vdd 0 core",
+        ]
     lines += [
         "",
         "* BUFFER INPUT",
@@ -127,6 +145,8 @@ def block_deck(frequency, tank_dc):
     ]
     for code in (0, 1, 3):
         lines += [f"let c = imag(-i(vbp{code}))/w*1e15", f'echo "value bank_c{code}_ff = $&c"']
+    for code in (0, 1):
+        lines += [f"let c = imag(-i(vcp{code}))/w*1e15", f'echo "value core_c{code}_ff = $&c"']
     lines += [
         "let g = real(-i(vbp3))*1e6",
         'echo "value bank_g3_us = $&g"',
@@ -224,7 +244,7 @@ def main():
     # BLOCK PARAMETERS
     blocks = run_blocks(folder, f_fit, tank_dc, amplitude)
     inductance = blocks["coil_l_ph"] * 1e-12
-    bank_step = (blocks["bank_c1_ff"] - blocks["bank_c0_ff"]) * 1e-15
+    bank_step = (blocks["core_c1_ff"] - blocks["core_c0_ff"]) * 1e-15
     vco = model.fit(corner, temperature, inductance, f_fit, FIT_TUNE, FIT_CODE, bank_step,
                     tank_dc, amplitude, blocks.varactor)
     vco.save(folder / "model.json")

@@ -23,8 +23,10 @@ xload lop lon 0 lo_load
 .ic v(xdut.tp)=0 v(xdut.tn)=1m
 
 .control
-save v(xdut.tp) v(xdut.tn) v(vtune) v(lop) v(lon) v(xdut.gp) v(xdut.gn) v(xdut.xpair.b1) v(xdut.xpair.b2) v(xdut.xbuf.bp) v(xdut.xbuf.bn) v(xdut.xbuf.ep) v(xdut.xbuf.en)
-save v(code0) v(code1) v(code2) v(xdut.xbank.p0) v(xdut.xbank.n0) v(xdut.xbank.p1) v(xdut.xbank.n1) v(xdut.xbank.p2) v(xdut.xbank.n2)
+* Inner nets of the extracted core carry Magic's flattened names (xpair/b1
+* becomes xpair_b1), so this bench runs on the extracted core only.
+save v(xdut.tp) v(xdut.tn) v(vtune) v(lop) v(lon) v(xdut.gp) v(xdut.gn) v(xdut.xcore.xpair_b1) v(xdut.xcore.xpair_b2) v(xdut.xbuf.bp) v(xdut.xbuf.bn) v(xdut.xbuf.ep) v(xdut.xbuf.en)
+save v(code0) v(code1) v(code2) v(xdut.xcore.xbank_p0) v(xdut.xcore.xbank_n0) v(xdut.xcore.xbank_p1) v(xdut.xcore.xbank_n1) v(xdut.xcore.xbank_p2) v(xdut.xcore.xbank_n2)
 * Running maxima live in the const plot, so each run's plot can be dropped.
 setplot const
 let vce_worst = 0
@@ -43,7 +45,7 @@ foreach code 7 0
     let vce = (vce + vecmax(v(xdut.tn)) + mag(vce - vecmax(v(xdut.tn)))) / 2
     let vce_buffer = vecmax(v(lop) - v(xdut.xbuf.ep))
     let vce = (vce + vce_buffer + mag(vce - vce_buffer)) / 2
-    let vbc_pair = vecmax(v(xdut.xpair.b1) - v(xdut.tp))
+    let vbc_pair = vecmax(v(xdut.xcore.xpair_b1) - v(xdut.tp))
     let vbc_buffer = vecmax(v(xdut.xbuf.bp) - v(lop))
     let vgs = vecmax(v(xdut.tp) - v(vtune))
     * Largest voltage across any terminal pair of a MOS in the 61 GHz path:
@@ -54,8 +56,8 @@ foreach code 7 0
     let mos = (mos + vecmax(abs(v(xdut.tp))) + mag(mos - vecmax(abs(v(xdut.tp))))) / 2
     let mos = (mos + vecmax(abs(v(xdut.tn))) + mag(mos - vecmax(abs(v(xdut.tn))))) / 2
     foreach bit 0 1 2
-      let plate_p = v(xdut.xbank.p$bit)
-      let plate_n = v(xdut.xbank.n$bit)
+      let plate_p = v(xdut.xcore.xbank_p$bit)
+      let plate_n = v(xdut.xcore.xbank_n$bit)
       let gate = v(code$bit)
       let pair = vecmax(abs(plate_p - gate))
       let mos = (mos + pair + mag(mos - pair)) / 2

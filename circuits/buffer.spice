@@ -1,10 +1,11 @@
 * Cunris LO buffer
 .subckt buffer tp tn vbb lop lon vdd vss
 * INPUT COUPLING
-* 20 fF in series with the base loads the tank with about 9 fF per side and
-* passes a little over half of the tank swing to the base.
-xccp tn bp cap_cmim w=3.6u l=3.6u
-xccn tp bn cap_cmim w=3.6u l=3.6u
+* 27 fF in series with the base loads the tank with about 11 fF per side and
+* passes over half of the tank swing to the base. At 20 fF the extracted core
+* left 296 mVpp at the LO port at slow, 125 C, code 7 and Vtune 0.
+xccp tn bp cap_cmim w=4.2u l=4.2u
+xccn tp bn cap_cmim w=4.2u l=4.2u
 
 * BASE FEED
 * Keep this near 2 kohm. The rectified base current drops across it, so a
@@ -25,9 +26,9 @@ xrep ep vss vss rsil w=3u l=2u
 xren en vss vss rsil w=3u l=2u
 
 * LOADS
-* About 74 ohm, rising to 109 ohm at slow and 125 C where the drop stays
-* near 0.22 V. A longer load gains little because the 35 fF at each output
+* About 89 ohm, rising to 130 ohm at slow and 125 C where the drop stays
+* near 0.26 V. A longer load gains little because the 35 fF at each output
 * already sets most of the impedance at 61 GHz.
-xrlp vdd lop vss rsil w=2u l=20u
-xrln vdd lon vss rsil w=2u l=20u
+xrlp vdd lop vss rsil w=2u l=24u
+xrln vdd lon vss rsil w=2u l=24u
 .ends buffer

@@ -4,17 +4,15 @@
 * 3800 ppm/K (SG13G2 process specification, section 2.13).
 
 * TANK COIL
-* 75.9 pH differential from two 29.18 pH halves with k = 0.3, centre tap to the
-* regulated tank supply. Sized from transistor transients between two rows:
-* code 3 at Vtune 0.6 V must stay under 62 GHz at tt once the pair has heated,
-* and code 0 at Vtune 1.2 V must reach 63 GHz at slow and 125 C. With 29.12 pH
-* halves a whole run read 62.018 and 63.103 GHz, so the halves grew by 0.2% to
-* the middle of that 0.14% window.
+* 65.6 pH differential from two 25.22 pH halves with k = 0.3, centre tap to the
+* regulated tank supply. Sized on the extracted core from transistor
+* transients so that code 3 at Vtune 0.6 V reads 61.7 GHz at tt once the pair
+* has heated, under the 62 GHz limit of the main function row.
 * Both halves run from tp towards tn, so a differential current aids the
-* coupling and a common-mode one opposes it. Each half carries 0.968 ohm at 27 C,
+* coupling and a common-mode one opposes it. Each half carries 0.837 ohm at 27 C,
 * so Q = w L / R = 15 at 61 GHz.
 .subckt coil_tank tp tn ct
-.param lhalf=29.18p kmut=0.3 rhalf=0.968
+.param lhalf=25.22p kmut=0.3 rhalf=0.837
 lp tp xp {lhalf}
 rp xp ct {rhalf} tc1=3.8e-3
 rn ct xn {rhalf} tc1=3.8e-3

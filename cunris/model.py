@@ -289,7 +289,7 @@ def decibels(ratio):
 
 VALUE_NAMES = (
     "coil_r_ohm", "coil_l_ph",
-    "bank_c0_ff", "bank_c1_ff", "bank_c3_ff", "bank_g3_us",
+    "bank_c0_ff", "bank_c1_ff", "bank_c3_ff", "bank_g3_us", "core_c0_ff", "core_c1_ff",
     "buffer_c_ff", "buffer_g_us",
     "noise_diff_a", "noise_ct_v", "noise_vtune_v",
 )

@@ -12,6 +12,14 @@ from cunris.files import read_text
 CODES = range(8)
 MEASURED_CODES = (0, 7)
 TARGET_GHZ = 61.0
+
+# The tuning curve is flat above Vtune 0.7 V, so a code that reads 61 GHz at
+# 0.6 V runs out of range where temperature or supply lowers the band. The
+# code is aimed 1 GHz higher at 0.6 V, which puts 61 GHz near 0.45 V on the
+# steep part of the curve (band bench on the extracted core, tt and 27 C).
+AIM_OFFSET_GHZ = 1.0
+AIM_GHZ = TARGET_GHZ + AIM_OFFSET_GHZ
+
 F_LOW_GHZ = 40.0
 F_HIGH_GHZ = 90.0
 
@@ -57,7 +65,7 @@ def _frequency(code, value):
 
 # TRIM
 
-def choose_code(measurements, target_ghz=TARGET_GHZ):
+def choose_code(measurements, target_ghz=AIM_GHZ):
     """Band code whose predicted frequency at Vtune 0.6 V is nearest the target."""
     found = {}
     for item in measurements:
@@ -132,7 +140,7 @@ def main(argv=None):
         description="Choose the band code from the frequencies of codes 0 and 7 at Vtune 0.6 V.",
     )
     parser.add_argument("file", help="lines of 'code frequency_ghz', # comments allowed")
-    parser.add_argument("--target", type=float, default=TARGET_GHZ, help="target frequency in GHz")
+    parser.add_argument("--target", type=float, default=AIM_GHZ, help="frequency at Vtune 0.6 V to aim at, in GHz")
     args = parser.parse_args(argv)
 
     try:

@@ -11,7 +11,7 @@ from pathlib import Path
 from cunris import kit, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["coils", "pair", "varactor", "bank", "bias", "buffer"]
+BLOCKS = ["coils", "pair", "varactor", "bank", "bias", "core", "buffer"]
 
 # CROSSINGS
 # name: (corner, temperature, supply, MOS, R and C, HBT)

@@ -26,6 +26,7 @@ def deck(corner, temperature, supply):
 .include {ROOT}/circuits/varactor.spice
 .include {ROOT}/circuits/bank.spice
 .include {ROOT}/circuits/bias.spice
+.include {ROOT}/circuits/core.spice
 .include {ROOT}/circuits/buffer.spice
 .include {ROOT}/circuits/cunris.spice
 .include {ROOT}/benches/fixture.spice

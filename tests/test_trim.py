@@ -25,9 +25,10 @@ MEASURED = [(0, tank_ghz(0)), (7, tank_ghz(7))]
 
 # KNOWN ANSWERS
 
-def test_nominal_target_picks_code_3():
+def test_default_aim_picks_code_2():
+    # aimed at 62 GHz: code 2 (62.235) lies nearer than code 3 (61.191)
     trim = choose_code(MEASURED)
-    assert trim.code == 3
+    assert trim.code == 2
     for n in range(8):
         assert trim.predicted[n] == pytest.approx(tank_ghz(n), rel=1e-9)
 
@@ -97,7 +98,7 @@ def test_spread_floor_is_inclusive_of_a_working_bank():
 
 def test_read_measurements():
     assert read_measurements(CASES / "trim_good.txt") == [(7, 57.4863), (0, 64.4928)]
-    assert choose_code(read_measurements(CASES / "trim_good.txt")).code == 3
+    assert choose_code(read_measurements(CASES / "trim_good.txt")).code == 2
 
 
 @pytest.mark.parametrize(
@@ -135,7 +136,7 @@ def test_cli_prints_code_and_predictions():
     done = run(CASES / "trim_good.txt")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert lines[0] == "code = 3"
+    assert lines[0] == "code = 2"
     assert [line.split(" = ")[0] for line in lines[1:]] == [f"f_code{n}_ghz" for n in range(8)]
 
     # the file holds the tank frequencies rounded to 0.1 MHz

@@ -1,6 +1,6 @@
 # Cunris
 
-Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip short-range FMCW radar sensor. A tail-less cross-coupled npn13G2 pair cancels the loss of a lumped centre-tapped coil. Each base is driven from the opposite collector through the divider branch (Lg in series with a cap_cmim coupling capacitor). A sweep of Lg, Ccoup, the pair's size and its current showed that no Lg beats the crossing wire alone in negative conductance per unit of capacitance at slow and 125 C, so Lg is the wire's 20 pH. sg13_lv NMOS varactors tune the tank, and a 3-bit binary cap_cmim bank switched by sg13_lv NMOS sets the band. Both are simulated in the kit's RF mode. A production trim picks the code that centres 61 GHz at Vtune 0.6 V. A regulated tank supply holds the coil's centre tap, and a pseudo-differential common-emitter buffer drives the mixer LO port.
+Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip short-range FMCW radar sensor. A tail-less cross-coupled npn13G2 pair cancels the loss of a lumped centre-tapped coil. Each base is driven from the opposite collector through the divider branch (Lg in series with a cap_cmim coupling capacitor). A sweep of Lg, Ccoup, the pair's size and its current showed that no Lg beats the crossing wire alone in negative conductance per unit of capacitance at slow and 125 C, so Lg is the wire's 20 pH. sg13_lv NMOS varactors tune the tank, and a 3-bit binary cap_cmim bank switched by sg13_lv NMOS sets the band. Both are simulated in the kit's RF mode. A production trim measures two codes at Vtune 0.6 V and picks the code that centres 61 GHz on its tuning curve. A regulated tank supply holds the coil's centre tap, and a pseudo-differential common-emitter buffer drives the mixer LO port.
 
 ```
                         vdd
@@ -8,7 +8,7 @@ Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip
                     pass PMOS <--- error amplifier <--- divider of vbp
                          |                 ^
                          | ct              +--- divider of ct
-          +------ coil_tank (74 pH) ------+
+          +------ coil_tank (66 pH) ------+
           |                               |
     tp ---+------ varactor -- bank -------+--- tn     <--- vtune, code[2:0]
           |                               |

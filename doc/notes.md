@@ -93,3 +93,32 @@ make drift (scripts/drift.py, run on fa85b83 with the bias revision that adds th
 
 ## Model agreement against the time step
 The model bench first missed model_agreement at tt (2.16% at code 7, Vtune 0, clean-clone CI run of c9961af), while slow and fast stayed under 1%. Per code, the transistor runs implied 5 to 6 fF per bank unit against the 4.4 fF of its AC run. The cause is the time step again. At the project's 0.5 ps maximum step, the off switches' RF-mode charge nodes force steps near 25 fs, an on switch lets the solver take long steps, and the saturated pair then reads about 1.5 fF more per unit switched on. Driven by the same tank waveform, the pair's capacitance with code 7 beside it fell from 10.8 to 1.1 fF above its code 0 value at 25 fs. We tried the model's own transistor runs at a 25 fs maximum step (1 ns long), with the pair's lag taken as a fixed 1 ps delay of its negative conductance and the bank's loss per unit: the error fell to 0.42% at tt, 0.49% at slow (-40 C), 0.73% at fast, and the MSB fault raised it to 4.21% at tt. That bench costs 6 to 10 CPU minutes per corner against 3 to 4, which the CI budget cannot carry, and its transistor runs would no longer share the band bench's settings. It is not taken. The fix that serves both is the pair's saturation, which removes the step dependence.
+
+## Extracted core: fingers and the kit's post-layout switch
+The rows of signoff/cunris.toml now run on the drawn core. Magic's extraction writes every finger as a device of its own: 25 varactor fingers per side, three per bank switch unit and every finger of the bias, 201 MOS in all and 77 of them in RF mode. The nominal bench at tt had not finished after 16 CPU minutes, against 3.3 on the schematic. scripts/core_reduce.py (make extract) merges parallel fingers that share every net and size into one device with m, as the schematic writes them, and shares their junction areas out again. The nominal bench then takes 3.0 minutes.
+
+The extraction also marks every MOS pre_layout=0, the kit's setting for a netlist whose extraction holds each device's own gate overlap and fringe capacitance. Magic extracts the wiring only. With pre_layout=0 one varactor side read 55.6 fF and Q 7.6 at Vtune 0 (tt, 61 GHz, one AC run) against 78.5 fF and Q 5.5 with the kit's default, so the tuning span of a code fell from about 5.7 to 4.1 GHz at slow and 125 C, and the start margin would have rested on a varactor Q 40% too high. The reduced netlist keeps pre_layout=1.
+
+## Band re-centred on the extracted core
+The extracted tank wiring is 17.3 fF per side, and each bank weight's plate nodes carry 14, 26 and 36 fF (LSB, middle, MSB), mostly between the two plates of the weight inside the interleaved switch fingers and to vss. That raises the off-state capacitance of every unit, and with it the tank's fixed capacitance. With the coil unchanged (29.18 pH halves) code 3 at Vtune 0.6 V read 57.74 GHz at tt (nominal bench). The halves are now 25.22 pH.
+
+The window between function_tt and cover_high closed. On the schematic, code 0 at Vtune 1.2 V at slow and 125 C read 1.74% above code 3 at Vtune 0.6 V at tt, and the rows need at least 63/62, or 1.61%. On the extracted core the two read 62.14 and 61.70 GHz (0.7%), because the bank's off-state parasitics shrink the step from code 3 to code 0 and the extra fixed capacitance shrinks the varactor's share. We keep function_tt, the main function, inside its limits, and cover_high stays open. Recorded attempts on cover_high (single runs on the extracted core):
+1. Coil alone, 27.80 pH halves with pre_layout=0 devices: 62.19 GHz for code 0 at slow and 125 C with code 3 at 61.89 GHz at tt.
+2. The kit's device parasitics restored (pre_layout=1) and 25.43 pH halves: 62.14 GHz against 61.70 GHz at tt.
+3. The LO buffer's larger coupling capacitors (below) with 25.22 pH halves: see the results table of the run named in the README.
+The ways left are a larger LSB step, bank plate wiring with less capacitance between the plates of a weight, and the varactor gates moved off the tank DC, which steepens the curve between Vtune 0.6 and 1.2 V.
+
+## LO swing at slow and 125 C on the extracted core
+The extracted core gave 296.5 mVpp at the LO port at slow, 1.08 V, 125 C, code 7 and Vtune 0 (band bench), under the specification's 300 mV. Single runs of that setting read 318.7 mVpp with the buffer's coupling capacitors grown from 20 to 27 fF, 306.7 mVpp with the loads lengthened from 74 to 89 ohm, and 329.4 mVpp with both, for 0.25% lower frequency. Both are taken.
+
+## Trim aimed above 61 GHz
+On the extracted core the trim at 27 C and 1.2 V picked the code whose frequency at Vtune 0.6 V lies nearest 61 GHz. The tuning curve is flat above about 0.7 V, so that code reached 61 GHz only near the top of its range. At tt and -40 C code 4 topped out at 60.80 GHz, and at slow and 125 C code 2 needed Vtune 1.074 V. The trim now aims the code at 62 GHz at Vtune 0.6 V, which puts 61 GHz near 0.45 V at 27 C, on the steep part of the curve.
+
+## Varactor gates coupled through cap_cmim (second trial)
+A second trial, on the schematic core, coupled each varactor side to the tank through 1 pF of cap_cmim with its bottom plate on the tank, and biased the gates from vbp through about 5 kohm of rppd. An RC filter on the reference made the gate noise worse: at 1 MHz the centre tap's noise reaches each gate as a current through the coupling capacitor, so the gate needs a low impedance there, and a filter helps only with a capacitor some 40 times the coupling capacitor. Figures of that trial (devices bench and scratch .noise and AC decks, code 3, Vtune 0.6 V):
+- Gate noise at 1 MHz fell from 188 to 263 nV/rtHz to 16 to 33 nV/rtHz, most of it vbp's own (the replica's base flicker noise, the iref diode and the replica's base resistor).
+- The phase-noise estimate at slow and 125 C came to -82.1 dBc/Hz against the -82 limit, and -80.0 at tt, with KVCO from single tune-step runs. That margin is smaller than the estimate's own error.
+- The C-V step's centre moved from Vtune 0.23 to 0.29 V up to 0.32 to 0.42 V only, because vbp is at most 0.96 V and a centre at 0.6 V would need about 1.15 V on the gates.
+- The varactor's worst Q at Vtune 0 rose from 5.35 to 5.66, the gate-to-substrate peak stayed at 1.39 V at most, and code 3 at tt fell to 60.33 GHz.
+- The gates settle to vbp with a time constant of 4 to 5 ns after power-up.
+It is not taken. It needs the model's varactor table and centre-tap term reworked, the drawn core and the band re-centred, and the estimate's margin is nil. A quieter vbp (a change in the bias block) would be needed as well.
