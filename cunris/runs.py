@@ -7,7 +7,7 @@ from pathlib import Path
 from cunris import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN_NS = 1.2
+RUN_NS = 1.5
 WINDOW_S = 0.3e-9
 
 

@@ -58,13 +58,13 @@ First review
    * - LIM-4, BUD-5
      - Planned faults would escape: a wrong MSB leaves the bands overlapping, a base tied to its own collector reads as a fast start, and the trim accepts equal code 0 and code 7 frequencies.
      - medium
-     - The start-up measurement prints no t90 for a settled swing under 200 mV differential or a frequency outside 50 to 75 GHz. The trim refuses a code 0 to code 7 difference below its plausibility floor. The own-collector fault is planted. The MSB fault waits for the model.
-     - own_collector fault (startup row), tests of cunris.waveform and cunris.trim; fault_model open in signoff/pending
+     - The start-up measurement prints no t90 for a settled swing under 200 mV differential or a frequency outside 50 to 75 GHz. The trim refuses a code 0 to code 7 difference below its plausibility floor. The own-collector fault is planted, and so is the MSB fault, drawn in the layout and the schematic alike so that LVS still matches, which the model_agreement row catches.
+     - own_collector fault (startup row), msb_as_lsb fault (model_agreement row), tests of cunris.waveform and cunris.trim
    * - LIM-5
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn core would go unchecked.
      - medium
-     - The core is drawn by scripts/core_layout.tcl (make layout) and has its own configuration of kind analog, signoff/core.toml, with DRC, LVS, extraction, an operating-point row on the extracted core and the emitter-strap fault caught by LVS. The rows of signoff/cunris.toml still run on the schematic.
-     - signoff/core.toml; core_layout open in signoff/pending
+     - The core is drawn by scripts/core_layout.tcl (make layout) and has its own configuration of kind analog, signoff/core.toml, with DRC, LVS, extraction, an operating-point row on the extracted core and the emitter-strap fault caught by LVS. Every bench of signoff/cunris.toml that instantiates the whole VCO runs on the extracted core (make extract), except the start-up row on the schematic and the bias operating point.
+     - signoff/core.toml, the extracted core in every whole-VCO bench of signoff/cunris.toml
    * - BUD-5
      - The CPU budget left out the faults and undercounted the benches.
      - low
@@ -166,7 +166,7 @@ The first cut was reviewed by reading its netlists, benches and waveforms, with 
    * - FL-1
      - Every MOS in the 61 GHz path used the quasi-static model. In the kit's RF mode the first-cut varactor reads Q 0.85 instead of 15.9, and the margin at tt falls from 3.42 to 1.73.
      - high
-     - The varactor and the bank switches run in RF mode (rfmode=1). The varactor is 25 single 1.25u x 0.13u fingers per side, the bank switch three 7.5u fingers per unit, both sized from RF-mode runs at every corner. The tank was re-centred on those figures (coil 74 pH). Multi-finger varactors lose most of their Q in this model, and the extracted netlist's model is still to be checked when the core is drawn.
+     - The varactor and the bank switches run in RF mode (rfmode=1). The varactor is 25 single 1.25u x 0.13u fingers per side, the bank switch three 7.5u fingers per unit, both sized from RF-mode runs at every corner. Multi-finger varactors lose most of their Q in this model. On the extracted core the devices keep rfmode=1, and make extract merges the extracted fingers into devices with m and keeps the kit's own device parasitics (pre_layout=1), because Magic extracts the wiring only. With pre_layout=0 the varactor read 29% less capacitance and 40% more Q than the schematic (design notes). The tank coil was re-centred on the extracted core (66 pH).
      - devices bench (C and Q of the varactor at Vtune 0, 0.6 and 1.2 V and of one bank unit on and off, every corner at -40 and 125 C), varactor_q and bank_q rows, start_margin
    * - FL-2
      - The tank-supply regulator had almost no loop gain, so the pair's saturation set the swing and the current, and supply pushing was three times KVCO.

@@ -18,8 +18,27 @@ CPU_END = "<!-- cpu: end -->"
 
 def bench_times(run):
     """Summed wall time of each bench's runs, which are single-threaded, in minutes."""
+    times = bench_times_of(run / "spec")
+
+    # PLANTED FAULTS
+    # Each fault reruns its row in a copy of the project, and counts as one bench.
+    faults = run / "faults"
+    if faults.is_dir():
+        for fault in sorted(faults.iterdir()):
+            spec = fault / "run" / "spec"
+            if not spec.is_dir():
+                continue
+            count, minutes = 0, 0.0
+            for runs, bench_minutes in bench_times_of(spec).values():
+                count += runs
+                minutes += bench_minutes
+            times[f"fault {fault.name}"] = (count, minutes)
+    return times
+
+
+def bench_times_of(spec):
     times = {}
-    for bench in sorted((run / "spec").iterdir()):
+    for bench in sorted(spec.iterdir()):
         if not bench.is_dir():
             continue
         total, count = 0.0, 0
@@ -63,8 +82,10 @@ def main():
     block = "\n".join([
         BEGIN,
         f"From `signoff run signoff/cunris.toml`, run on {stamp:%Y-%m-%d %H:%M} UTC on {source}, "
-        f"verdict {verdict}. The Status column says whether each figure comes from the schematic, "
-        f"an extracted layout or the model.",
+        f"verdict {verdict}. The Status column is the sign-off tool's, which says 'on the schematic' while any "
+        f"block that a bench uses is schematic. Every bench that instantiates the whole VCO ran on the extracted "
+        f"core, with the coils and the LO buffer on their schematic, except startup_schematic and bias_op, which "
+        f"use the core's schematic. The model rows are the model's.",
         "",
         table,
         END,
@@ -77,7 +98,7 @@ def main():
     cpu = "\n".join([
         CPU_BEGIN,
         f"Each ngspice run is single-threaded, so a run's CPU time is taken as its wall time, summed per bench "
-        f"over the run named in the results table. Planted faults are not counted.",
+        f"over the run named in the results table. Each planted fault's reruns count as one line.",
         "",
         *rows,
         CPU_END,

@@ -21,7 +21,7 @@ Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip
     tp, tn --> Cc --> common-emitter buffer, rsil loads --> lop, lon
 ```
 
-The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. The rows of the specification still run on the schematic, because the drawn tank wiring carries 17.3 fF per side against the 10 fF the schematic estimates, and the band has not been re-centred on the extracted core yet (signoff/pending). Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
+The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. Every bench that instantiates the whole VCO runs on the extracted core: `make extract` takes the netlist that signoff extracts from the layout and merges its parallel MOS fingers into devices with m, as the schematic has them, because each RF-mode finger costs CPU time. The coils, the divider wire and the LO buffer stay schematic with estimated wire loads. The start-up row on the schematic and the bias operating point, which probes single devices, use the core's schematic through circuits/cunris_schematic.spice. Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -89,6 +89,7 @@ The project needs these tools on the PATH: ngspice (45 or later), Magic, netgen 
 | `make drift` | frequency, swing and power from 4 to 30 ns after the supply ramp at tt and at slow and 125 C, into doc/drift.csv and doc/drift.png |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.csv (summary in doc/crossings.md) |
 | `make layout` | draws the core into build/layout/core.gds (never committed) |
+| `make extract` | the layout, then the extracted core that signoff/cunris.toml simulates, build/extracted/core_reduced.spice |
 | `make layout-png` | the layout, then doc/core_layout.png |
 | `make datasheet` | regenerates the tables and tuning plots of doc/datasheet.md from the last whole run |
 | `make signoff` | `signoff run` on every configuration in signoff/ |

@@ -40,7 +40,7 @@ At slow, 1.08 V and -40 C the tank swings about 1.25 Vpp differential and the bu
 The band bench starts each run from the operating point with a small kick. With the reference fed through a ramp source, the ramp's value at time zero is zero, so the reference dropped out at the start of every transient and the oscillation did not start for 2 ns. The band runs now start the SoC reference at its full 100 uA (soc_iref with start=100u). The start-up benches keep the ramp from zero.
 
 ## Band runs that stopped or never settled
-At slow and -40 C one run stopped with 'timestep too small' exactly at its stop time, and at slow and 125 C, where the start margin is lowest, the envelope was still growing by more than 1% per 0.3 ns at the end of the run. A run that fails is now repeated once, 50 ps longer, and a run that has not settled is repeated once at twice the length. A run that still fails or has not settled stops the bench with an error.
+At slow and -40 C one run stopped with 'timestep too small' exactly at its stop time, and at slow and 125 C, where the start margin is lowest, the envelope was still growing by more than 1% per 0.3 ns at the end of the run. A run that fails is now repeated once, 50 ps longer, and a run that has not settled is repeated once at twice the length. A run that still fails or has not settled stops the bench with an error. On the extracted core 65 of the 70 band runs at the slow corner had not settled after 1.2 ns (the envelope still drifted by about 2% over 0.3 ns) and ran again for 2.4 ns, which took the band bench from 71 to 106 CPU minutes in the whole run of dcf505f. The first run now lasts 1.5 ns. At slow and 125 C that left 12 of 24 runs to repeat, and at tt and 27 C none.
 
 ## Tank-supply start-up level left on at 1.32 V
 The amplifier regulates to the higher of the iref-based reference (0.93 V) and the start-up level (0.74 of vdd). At 1.32 V the start-up level is 0.98 V and stays in charge, so the tank supply follows vdd there. This lowers the band at fast and -40 C until the trimmed code no longer reaches 61 GHz. Pulling the start-up level down once the reference is up (an NMOS gated by vr) brought back 28 to 40% overshoot at 1.32 V, so it was not kept. This stays open with band_vtune and cover_high.
@@ -105,14 +105,14 @@ The extracted tank wiring is 17.3 fF per side, and each bank weight's plate node
 The window between function_tt and cover_high closed. On the schematic, code 0 at Vtune 1.2 V at slow and 125 C read 1.74% above code 3 at Vtune 0.6 V at tt, and the rows need at least 63/62, or 1.61%. On the extracted core the two read 62.14 and 61.70 GHz (0.7%), because the bank's off-state parasitics shrink the step from code 3 to code 0 and the extra fixed capacitance shrinks the varactor's share. We keep function_tt, the main function, inside its limits, and cover_high stays open. Recorded attempts on cover_high (single runs on the extracted core):
 1. Coil alone, 27.80 pH halves with pre_layout=0 devices: 62.19 GHz for code 0 at slow and 125 C with code 3 at 61.89 GHz at tt.
 2. The kit's device parasitics restored (pre_layout=1) and 25.43 pH halves: 62.14 GHz against 61.70 GHz at tt.
-3. The LO buffer's larger coupling capacitors (below) with 25.22 pH halves: see the results table of the run named in the README.
+3. The LO buffer's larger coupling capacitors (below) with 25.22 pH halves: 62.19 GHz at slow and 125 C against 61.69 GHz at tt (whole run of dcf505f).
 The ways left are a larger LSB step, bank plate wiring with less capacitance between the plates of a weight, and the varactor gates moved off the tank DC, which steepens the curve between Vtune 0.6 and 1.2 V.
 
 ## LO swing at slow and 125 C on the extracted core
 The extracted core gave 296.5 mVpp at the LO port at slow, 1.08 V, 125 C, code 7 and Vtune 0 (band bench), under the specification's 300 mV. Single runs of that setting read 318.7 mVpp with the buffer's coupling capacitors grown from 20 to 27 fF, 306.7 mVpp with the loads lengthened from 74 to 89 ohm, and 329.4 mVpp with both, for 0.25% lower frequency. Both are taken.
 
 ## Trim aimed above 61 GHz
-On the extracted core the trim at 27 C and 1.2 V picked the code whose frequency at Vtune 0.6 V lies nearest 61 GHz. The tuning curve is flat above about 0.7 V, so that code reached 61 GHz only near the top of its range. At tt and -40 C code 4 topped out at 60.80 GHz, and at slow and 125 C code 2 needed Vtune 1.074 V. The trim now aims the code at 62 GHz at Vtune 0.6 V, which puts 61 GHz near 0.45 V at 27 C, on the steep part of the curve.
+On the extracted core the trim at 27 C and 1.2 V picked the code whose frequency at Vtune 0.6 V lies nearest 61 GHz. The tuning curve is flat above about 0.7 V, so that code reached 61 GHz only near the top of its range. At tt and -40 C code 4 topped out at 60.80 GHz, and at slow and 125 C code 2 needed Vtune 1.074 V. The trim now aims the code at 62 GHz at Vtune 0.6 V, which puts 61 GHz near 0.45 V at 27 C, on the steep part of the curve. In the whole run of dcf505f the trimmed code then reached 61 GHz at Vtune 0.36 to 0.64 V at every corner and temperature, and band_vtune was met.
 
 ## Varactor gates coupled through cap_cmim (second trial)
 A second trial, on the schematic core, coupled each varactor side to the tank through 1 pF of cap_cmim with its bottom plate on the tank, and biased the gates from vbp through about 5 kohm of rppd. An RC filter on the reference made the gate noise worse: at 1 MHz the centre tap's noise reaches each gate as a current through the coupling capacitor, so the gate needs a low impedance there, and a filter helps only with a capacitor some 40 times the coupling capacitor. Figures of that trial (devices bench and scratch .noise and AC decks, code 3, Vtune 0.6 V):
@@ -122,3 +122,15 @@ A second trial, on the schematic core, coupled each varactor side to the tank th
 - The varactor's worst Q at Vtune 0 rose from 5.35 to 5.66, the gate-to-substrate peak stayed at 1.39 V at most, and code 3 at tt fell to 60.33 GHz.
 - The gates settle to vbp with a time constant of 4 to 5 ns after power-up.
 It is not taken. It needs the model's varactor table and centre-tap term reworked, the drawn core and the band re-centred, and the estimate's margin is nil. A quieter vbp (a change in the bias block) would be needed as well.
+
+## Pair saturation: recorded attempts
+The pair's forward VBC and the time-step dependence were checked again on the schematic core at tt, 27 C, 1.2 V, code 3 and Vtune 0.6 V (scratch copies of the nominal deck, frequency over 3.7 to 4.0 ns unless stated).
+- The frequency reads 61.49, 61.62, 62.38, 63.22 and 63.56 GHz at a maximum step of 0.5, 0.1, 0.02, 0.005 and 0.002 ps, and is still moving at the finest step. At 10 ns it reads 61.97 GHz at 0.5 ps and 61.95 GHz at 0.1 ps, so the two coarser steps agree once the pair has heated. The peak forward VBC itself depends on the step (0.746 V at 0.5 ps, 0.667 V at 0.002 ps).
+- A plain linear LC tank at 61 GHz with method=gear and reltol 1e-4 reads 1.09% low at a 0.5 ps maximum step, 0.05% low at 0.1 ps and exact at 0.02 ps. Part of the error is therefore the integrator's, not the pair's. A 0.1 ps step cost the nominal bench 3 min 25 s against 3 min 10 s, so a shorter step for every bench is the next change to try, with the band re-centred on it.
+- One pair transistor driven alone by 61 GHz sinusoids changes its fundamental collector current between 0.5 and 0.005 ps by 0.35, 0.5, 2.2, 6.8 and 12% at a peak VBC of 0.5, 0.6, 0.7, 0.8 and 0.9 V. A pair held below about 0.6 V would be free of it.
+
+Attempts on the circuit:
+1. Base feeds of 6 kohm (replica feed 18 kohm): VBC 0.709 V at tt, 9 to 10 ns, t90 2.58 ns at slow. Not enough.
+2. Base feeds of 20 kohm (replica feed 60 kohm): VBC 0.666 V at tt, but 0.863 V at fast, 1.32 V and -40 C, where the swing is still set by saturation (2.41 Vpp on the tank, 30.5 mW), and the start margin at slow and 125 C fell from 1.37 to 1.20 because the replica would need vbp at 1.02 V from 1.08 V. Rejected.
+3. Pair bases fed from a divider of the centre tap, with a current limit on the pass device (operating point only). The pair then loads the centre tap like 3.6 ohm, the regulator loses almost all its loop gain, and each side starts at 1.2 to 2.6 mA instead of 3.9 mA at tt. A current limit also cannot sit near the rest current, because slow and 125 C needs two to three times the rest current to keep 300 mVpp at the LO port.
+A working control needs the regulator loop redesigned around the replica, not a resize. pair_saturation stays open.
