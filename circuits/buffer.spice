@@ -1,7 +1,7 @@
 * Cunris LO buffer
 .subckt buffer tp tn vbb lop lon vdd vss
 * INPUT COUPLING
-* 27 fF in series with the base loads the tank with about 11 fF per side and
+* 27 fF in series with the base loads the tank with about 10 fF per side and
 * passes over half of the tank swing to the base. At 20 fF the extracted core
 * left 296 mVpp at the LO port at slow, 125 C, code 7 and Vtune 0.
 xccp tn bp cap_cmim w=4.2u l=4.2u
@@ -26,9 +26,9 @@ xrep ep vss vss rsil w=3u l=2u
 xren en vss vss rsil w=3u l=2u
 
 * LOADS
-* About 89 ohm, rising to 130 ohm at slow and 125 C where the drop stays
-* near 0.26 V. A longer load gains little because the 35 fF at each output
-* already sets most of the impedance at 61 GHz.
+* About 89 ohm, rising to 130 ohm at slow and 125 C, where the drop under
+* drive is 0.21 to 0.26 V. A longer load gains little because the 35 fF at
+* each output already sets most of the impedance at 61 GHz.
 xrlp vdd lop vss rsil w=2u l=24u
 xrln vdd lon vss rsil w=2u l=24u
 .ends buffer

@@ -108,6 +108,9 @@ The window between function_tt and cover_high closed. On the schematic, code 0 a
 3. The LO buffer's larger coupling capacitors (below) with 25.22 pH halves: 62.19 GHz at slow and 125 C against 61.69 GHz at tt (whole run of dcf505f).
 The ways left are a larger LSB step, bank plate wiring with less capacitance between the plates of a weight, and the varactor gates moved off the tank DC, which steepens the curve between Vtune 0.6 and 1.2 V.
 
+## Model's bank step on the extracted core
+The model took its bank step from an AC run of one schematic LSB unit (4.40 fF per side). On the extracted core the transistor runs moved less per code, because the plate wiring raises each unit's off-state capacitance, and model_agreement read 1.09% at tt and 1.52% at tt and 125 C (signoff sim, model bench). The model bench now takes the step from two copies of the extracted core at codes 0 and 1 with the bias off (2.97 fF per side at tt), keeps the intended binary weights, and read 0.82% at worst.
+
 ## LO swing at slow and 125 C on the extracted core
 The extracted core gave 296.5 mVpp at the LO port at slow, 1.08 V, 125 C, code 7 and Vtune 0 (band bench), under the specification's 300 mV. Single runs of that setting read 318.7 mVpp with the buffer's coupling capacitors grown from 20 to 27 fF, 306.7 mVpp with the loads lengthened from 74 to 89 ohm, and 329.4 mVpp with both, for 0.25% lower frequency. Both are taken.
 
