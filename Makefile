@@ -6,7 +6,7 @@ STAMP := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test lg-sweep drift crossings signoff results datasheet layout extract layout-png clean
+.PHONY: all setup sim test lg-sweep drift crossings step-study signoff results datasheet layout extract layout-png clean
 
 all: test
 
@@ -21,7 +21,7 @@ $(STAMP): pyproject.toml
 setup: $(STAMP)
 
 # WHOLE VCO AT TT
-sim: $(STAMP)
+sim: extract
 	signoff sim signoff/cunris.toml nominal --corner tt
 
 # TRIM AND MEASUREMENT TESTS
@@ -37,6 +37,9 @@ drift: $(STAMP)
 
 crossings: $(STAMP)
 	$(PY) scripts/crossings.py
+
+step-study: extract
+	$(PY) scripts/step_study.py
 
 # SIGN-OFF OF EVERY CONFIGURATION
 signoff: $(STAMP)

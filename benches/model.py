@@ -2,54 +2,24 @@
 """Frequency and phase-noise model of the VCO fitted at one corner, as a signoff command bench."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from cunris import model, waveform
-from cunris.runs import ROOT, WINDOW_S, SimulationError, deck, simulate
+from cunris.runs import ROOT, SimulationError, deck, run_deck, simulate, tank_deck, tank_swing, varactor_deck
 
 FIT_CODE, FIT_TUNE = 3, 0.6
 CHECK_CODES = (0, 3, 7)
 CHECK_TUNES = (0.0, 0.6, 1.2)
 OFFSET = 1e6  # Hz
-TUNE_GRID = np.round(np.arange(0, 1.2001, 0.05), 3)
-GATE_STEP = 0.02  # V
-GATE_MARGIN = 0.1  # V beyond the swing, for the pushing step
 
 
 # TRANSISTOR RUNS
 
 def run_name(code, tune):
     return f"code{code}_tune{tune:g}".replace(".", "p")
-
-
-def tank_deck(code, tune):
-    """The band bench's oscillator run, also writing the tank nodes for the swing and DC."""
-    def make(run_ns):
-        text = deck(code, tune, run_ns=run_ns)
-        for old, new in (("save v(lop) v(lon)", "save v(lop) v(lon) v(xdut.tp) v(xdut.tn)"),
-                         ("wrdata run.txt v(lop) v(lon)",
-                          "wrdata run.txt v(lop) v(lon)\nwrdata tank.txt v(xdut.tp) v(xdut.tn)")):
-            if text.count(old) != 1:
-                raise SimulationError(f"the oscillator deck no longer has the line '{old}'")
-            text = text.replace(old, new)
-        return text
-    return make
-
-
-def tank_swing(run):
-    """Tank DC and peak swing per side over the last settling window."""
-    names, data = waveform.read_wrdata(run / "tank.txt")
-    time = data[:, 0]
-    last = time >= time[-1] - WINDOW_S
-    positive = data[last, names.index("v(xdut.tp)")]
-    negative = data[last, names.index("v(xdut.tn)")]
-    swing = waveform.settled_swing(time, data[:, names.index("v(xdut.tp)")] - data[:, names.index("v(xdut.tn)")],
-                                   WINDOW_S)
-    return float(np.mean(positive + negative) / 2), swing / 4
 
 
 # BLOCK DECK
@@ -171,54 +141,6 @@ def block_deck(frequency, tank_dc):
         "",
     ]
     return "\n".join(lines)
-
-
-def varactor_deck(frequency, tank_dc, amplitude):
-    """Small-signal C-V of one varactor per Vtune of the grid, stepped over the gate voltages of the swing."""
-    low = tank_dc - amplitude - GATE_MARGIN
-    gates = np.round(np.arange(low, tank_dc + amplitude + GATE_MARGIN + GATE_STEP, GATE_STEP), 4)
-    lines = [
-        "Cunris model blocks: varactor C-V in RF mode at the oscillation frequency",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        "vgp gp 0 dc 0 ac 1",
-        "vgn gn 0 dc 0 ac 1 180",
-    ]
-    for i, tune in enumerate(TUNE_GRID):
-        lines += [
-            f"vap{i} gp gp{i} dc 0",
-            f"van{i} gn gn{i} dc 0",
-            f"vt{i} t{i} 0 dc {tune:.3f}",
-            f"xvar{i} gp{i} gn{i} t{i} 0 varactor",
-        ]
-    lines += [
-        ".control",
-        f"let w = {2 * np.pi * frequency:.9e}",
-        "foreach gate " + " ".join(f"{gate:.4f}" for gate in gates),
-        "alter vgp dc = $gate",
-        "alter vgn dc = $gate",
-        f"ac lin 1 {frequency:.6e} {frequency:.6e}",
-    ]
-    for i, tune in enumerate(TUNE_GRID):
-        lines += [
-            f"let c = imag(i(vap{i}))/w*1e15",
-            f"let g = real(i(vap{i}))*1e6",
-            f'echo "cv {tune:.3f} $gate $&c $&g"',
-        ]
-    lines += ["destroy all", "end", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run_deck(folder, name, text):
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run / f"{name}.log").write_text(log)
-    if done.returncode != 0 or any(line.startswith("Error") for line in log.splitlines()):
-        raise SimulationError(f"ngspice failed in {run}")
-    return run / f"{name}.log"
 
 
 def run_blocks(folder, frequency, tank_dc, amplitude):

@@ -2,6 +2,9 @@ Cunris nominal: code 3, Vtune 0.6 V, frequency and power
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
+* KLU solves these decks about a fifth faster than Sparse.
+.option klu
+
 * SUPPLIES
 vdd vdd 0 dc {vdd} pwl(0 0 100p {vdd})
 vsoc vsoc 0 dc {vdd} pwl(0 0 100p {vdd})
@@ -24,7 +27,7 @@ xload lop lon 0 lo_load
 
 .control
 save v(lop) v(lon) i(vdd) i(viref) v(vdd)
-tran 0.25p 10n 0 0.5p
+tran 0.1p 10n 0 0.1p
 let pdd = -i(vdd)*v(vdd) + i(viref)*v(vdd)
 meas tran pavg avg pdd from=9n to=10n
 let p_mw = pavg*1000

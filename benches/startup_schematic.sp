@@ -1,6 +1,9 @@
 Cunris start-up with the core on its schematic, as the startup bench
 .include benches/fixture.spice
 
+* KLU solves these decks about a fifth faster than Sparse.
+.option klu
+
 xdrive vdd vtune iref code0 code1 code2 lop lon 0 startup_drive
 xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris_schematic
 xkick xdut.xtop.tp xdut.xtop.tn tank_kick
@@ -8,7 +11,7 @@ xkick xdut.xtop.tp xdut.xtop.tn tank_kick
 
 .control
 save v(xdut.xtop.tp) v(xdut.xtop.tn)
-tran 0.25p 6n 0 0.5p uic
+tran 0.1p 6n 0 0.1p uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xdut.xtop.tp) v(xdut.xtop.tn)

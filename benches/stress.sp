@@ -2,6 +2,9 @@ Cunris device stress: codes 0 and 7, Vtune 0 and 1.2 V, from the supply ramp on
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
+* KLU solves these decks about a fifth faster than Sparse.
+.option klu
+
 * SUPPLIES
 vdd vdd 0 dc {vdd} pwl(0 0 100p {vdd})
 vsoc vsoc 0 dc {vdd} pwl(0 0 100p {vdd})
@@ -31,6 +34,7 @@ save v(code0) v(code1) v(code2) v(xdut.xcore.xbank_p0) v(xdut.xcore.xbank_n0) v(
 setplot const
 let vce_worst = 0
 let vbc_pair_worst = -10
+let vbc_settled_worst = -10
 let vbc_buffer_worst = -10
 let vgs_varactor_worst = 0
 let mos_worst = 0
@@ -40,12 +44,18 @@ foreach code 7 0
   end
   foreach tune 0 1.2
     alter vset dc = $tune
-    tran 0.25p 4n 0 0.5p uic
+    tran 0.1p 4n 0 0.1p uic
     let vce = vecmax(v(xdut.tp))
     let vce = (vce + vecmax(v(xdut.tn)) + mag(vce - vecmax(v(xdut.tn)))) / 2
     let vce_buffer = vecmax(v(lop) - v(xdut.xbuf.ep))
     let vce = (vce + vce_buffer + mag(vce - vce_buffer)) / 2
     let vbc_pair = vecmax(v(xdut.xcore.xpair_b1) - v(xdut.tp))
+    * Settled depth of both pair transistors over the last 0.5 ns, after the
+    * start-up has settled at every corner.
+    let late = time ge 3.5e-9
+    let vbc_settled = vecmax((v(xdut.xcore.xpair_b1) - v(xdut.tp)) * late - 10 * (1 - late))
+    let vbc_other = vecmax((v(xdut.xcore.xpair_b2) - v(xdut.tn)) * late - 10 * (1 - late))
+    let vbc_settled = (vbc_settled + vbc_other + mag(vbc_settled - vbc_other)) / 2
     let vbc_buffer = vecmax(v(xdut.xbuf.bp) - v(lop))
     let vgs = vecmax(v(xdut.tp) - v(vtune))
     * Largest voltage across any terminal pair of a MOS in the 61 GHz path:
@@ -70,10 +80,11 @@ foreach code 7 0
       let pair = vecmax(abs(plate_n))
       let mos = (mos + pair + mag(mos - pair)) / 2
     end
-    echo "code $code vtune $tune: vce $&vce vbc_pair $&vbc_pair vbc_buffer $&vbc_buffer vgs $&vgs mos $&mos"
+    echo "code $code vtune $tune: vce $&vce vbc_pair $&vbc_pair vbc_settled $&vbc_settled vbc_buffer $&vbc_buffer vgs $&vgs mos $&mos"
     let const.mos_worst = (const.mos_worst + mos + mag(const.mos_worst - mos)) / 2
     let const.vce_worst = (const.vce_worst + vce + mag(const.vce_worst - vce)) / 2
     let const.vbc_pair_worst = (const.vbc_pair_worst + vbc_pair + mag(const.vbc_pair_worst - vbc_pair)) / 2
+    let const.vbc_settled_worst = (const.vbc_settled_worst + vbc_settled + mag(const.vbc_settled_worst - vbc_settled)) / 2
     let const.vbc_buffer_worst = (const.vbc_buffer_worst + vbc_buffer + mag(const.vbc_buffer_worst - vbc_buffer)) / 2
     let const.vgs_varactor_worst = (const.vgs_varactor_worst + vgs + mag(const.vgs_varactor_worst - vgs)) / 2
     destroy tran1
@@ -82,6 +93,7 @@ end
 setplot const
 echo "vce_peak_v = $&vce_worst"
 echo "vbc_pair_peak_v = $&vbc_pair_worst"
+echo "vbc_pair_settled_v = $&vbc_settled_worst"
 echo "vbc_buffer_peak_v = $&vbc_buffer_worst"
 echo "vgs_varactor_peak_v = $&vgs_varactor_worst"
 echo "mos_terminal_peak_v = $&mos_worst"

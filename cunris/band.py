@@ -63,8 +63,12 @@ def coverage(bands):
 
 
 def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=None, f_high=None,
-             noise=1e-4):
-    """Vtune where a rising tuning curve reaches target, or None outside its range."""
+             noise=1e-4, guess=None, slope=None):
+    """Vtune where a rising tuning curve reaches target, or None outside its range.
+
+    A guess from a model of the curve is simulated first and narrows the bracket.
+    With the model's slope there, a second run corrects the guess by Newton's step.
+    """
     target = _finite(target, "target")
     lo = _finite(v_low, "v_low")
     hi = _finite(v_high, "v_high")
@@ -87,13 +91,50 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
     if f_hi == f_lo:
         return lo
 
+    # Where the varactor saturates the curve is flat, and two runs can differ
+    # by the measurement's own scatter (noise, relative to the target).
+    margin = noise * abs(target)
+
+    def inside(vtune):
+        f_vtune = _finite(f_of_vtune(vtune), f"f({vtune:g})")
+        if f_lo - margin <= f_vtune < f_lo:
+            f_vtune = f_lo
+        elif f_hi < f_vtune <= f_hi + margin:
+            f_vtune = f_hi
+        if not f_lo <= f_vtune <= f_hi:
+            raise BandError(
+                f"f({vtune:g}) = {f_vtune:g} lies outside {f_lo:g} to {f_hi:g}, "
+                f"so the tuning curve is not monotonic"
+            )
+        return f_vtune
+
+    # MODEL GUESS
+    if guess is not None:
+        guess = _finite(guess, "guess")
+        if slope is not None and not _finite(slope, "slope") > 0:
+            raise BandError(f"model slope {slope:g} is not positive")
+        if lo < guess < hi:
+            f_guess = inside(guess)
+            if abs(f_guess - target) <= (f_hi - f_lo) / (hi - lo) * resolution / 2:
+                return guess
+            if f_guess < target:
+                lo, f_lo = guess, f_guess
+            else:
+                hi, f_hi = guess, f_guess
+            corrected = None if slope is None else guess + (target - f_guess) / slope
+            if corrected is not None and lo < corrected < hi:
+                f_corrected = inside(corrected)
+                if abs(f_corrected - target) <= (f_hi - f_lo) / (hi - lo) * resolution / 2:
+                    return corrected
+                if f_corrected < target:
+                    lo, f_lo = corrected, f_corrected
+                else:
+                    hi, f_hi = corrected, f_corrected
+
     # ILLINOIS SEARCH
     # Regula falsi converges in a few simulations on a smooth tuning curve.
     # Halving the weight of a side that is kept twice stops the stall at the
     # flat ends of the varactor's C-V step.
-    # Where the varactor saturates the curve is flat, and two runs can differ
-    # by the measurement's own scatter (noise, relative to the target).
-    margin = noise * abs(target)
     weight_lo = weight_hi = 1.0
     kept = None
     for _ in range(60):
@@ -103,16 +144,7 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
         a, b = weight_lo * f_a, weight_hi * f_b
         middle = lo + a * (hi - lo) / (a - b) if a != b else 0.5 * (lo + hi)
         middle = min(max(middle, lo + 0.01 * (hi - lo)), hi - 0.01 * (hi - lo))
-        f_middle = _finite(f_of_vtune(middle), f"f({middle:g})")
-        if f_lo - margin <= f_middle < f_lo:
-            f_middle = f_lo
-        elif f_hi < f_middle <= f_hi + margin:
-            f_middle = f_hi
-        if not f_lo <= f_middle <= f_hi:
-            raise BandError(
-                f"f({middle:g}) = {f_middle:g} lies outside {f_lo:g} to {f_hi:g}, "
-                f"so the tuning curve is not monotonic"
-            )
+        f_middle = inside(middle)
         slope = (f_hi - f_lo) / (hi - lo)
         if abs(f_middle - target) <= slope * resolution / 2:
             return middle

@@ -210,6 +210,64 @@ def fit(corner, temperature, inductance, frequency, tune, code, bank_step, tank_
                  float(tank_dc), float(amplitude), varactor)
 
 
+# ONE CODE'S TUNING CURVE
+
+def tuning_curve(varactor, edges):
+    """f(Vtune) in Hz of one code, fitted through its two band edges.
+
+    Each edge is (Vtune, frequency, tank DC, amplitude) from a transistor run.
+    With 1 / (2 pi f)^2 = L (C0 + Cvar(Vtune)) at both edges, L and C0 follow;
+    the tank DC and amplitude are taken linearly between the edges.
+    """
+    (v_a, f_a, dc_a, amp_a), (v_b, f_b, dc_b, amp_b) = sorted(
+        tuple(_finite(value, "band edge") for value in edge) for edge in edges)
+    if not v_a < v_b:
+        raise ModelError(f"the two band edges are both at Vtune {v_a:g} V")
+    _positive(f_a, "band edge frequency")
+    _positive(f_b, "band edge frequency")
+
+    def state(tune):
+        share = (tune - v_a) / (v_b - v_a)
+        return dc_a + share * (dc_b - dc_a), amp_a + share * (amp_b - amp_a)
+
+    def varactor_c(tune):
+        return varactor.large_signal(tune, *state(tune))[0]
+
+    y_a, y_b = (2 * math.pi * f_a) ** -2, (2 * math.pi * f_b) ** -2
+    c_a, c_b = varactor_c(v_a), varactor_c(v_b)
+    if c_a == c_b:
+        raise ModelError("the varactor holds the same capacitance at both band edges")
+    inductance = (y_a - y_b) / (c_a - c_b)
+    fixed = y_a / inductance - c_a
+    if inductance <= 0 or fixed <= 0:
+        raise ModelError(
+            f"band edges {f_a / 1e9:.3f} and {f_b / 1e9:.3f} GHz do not fit the varactor's C-V "
+            f"(L {inductance * 1e12:.2f} pH, fixed {fixed * 1e15:.2f} fF)"
+        )
+
+    def frequency(tune):
+        tune = _finite(tune, "Vtune")
+        if not v_a - 1e-9 <= tune <= v_b + 1e-9:
+            raise ModelError(f"Vtune {tune:g} V lies outside the band edges, {v_a:g} to {v_b:g} V")
+        return resonance(inductance, fixed + varactor_c(tune))
+
+    return frequency
+
+
+def vtune_for(curve, target, low, high, step=1e-3):
+    """First Vtune from low to high where a fitted curve reaches target, or None."""
+    target = _positive(target, "target frequency")
+    tunes = np.arange(low, high + step / 2, step)
+    values = np.array([curve(tune) for tune in tunes]) - target
+    crossing = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
+    if values[0] == 0:
+        return float(tunes[0])
+    if crossing.size == 0:
+        return None
+    k = crossing[0]
+    return float(tunes[k] + values[k] / (values[k] - values[k + 1]) * step)
+
+
 # AGREEMENT AND SPREAD
 
 def worst_error(points):
@@ -327,18 +385,38 @@ def read_blocks(*paths):
                 raise ModelError(f"{where}: {name} given twice")
             values[name] = _finite(fields[3], f"{where}: {name}")
         else:
-            if len(fields) != 5:
-                raise ModelError(f"{where}: expected 'cv VTUNE VGATE C_FF G_US', found {line.strip()!r}")
-            tune, gate, c, g = (_finite(field, f"{where}: cv field") for field in fields[1:])
-            key = (round(tune, 6), round(gate, 6))
-            if key in grid:
-                raise ModelError(f"{where}: C-V point at Vtune {tune:g} V and gate {gate:g} V given twice")
-            grid[key] = (c * 1e-15, g * 1e-6)
+            _add_cv(grid, fields, where, line)
 
     path = " and ".join(str(path) for path in paths)
     missing = [name for name in VALUE_NAMES if name not in values]
     if missing:
         raise ModelError(f"{path}: no result for {', '.join(missing)}; the block deck stopped early")
+    return Blocks(values, _table(grid, path), path)
+
+
+def read_varactor(*paths):
+    """The varactor table alone, from logs that echo 'cv VTUNE VGATE C_FF G_US' lines."""
+    if not paths:
+        raise ModelError("no varactor results given")
+    grid = {}
+    for path, number, line in _lines(paths):
+        fields = line.split()
+        if fields and fields[0] == "cv":
+            _add_cv(grid, fields, f"{path}, line {number}", line)
+    return _table(grid, " and ".join(str(path) for path in paths))
+
+
+def _add_cv(grid, fields, where, line):
+    if len(fields) != 5:
+        raise ModelError(f"{where}: expected 'cv VTUNE VGATE C_FF G_US', found {line.strip()!r}")
+    tune, gate, c, g = (_finite(field, f"{where}: cv field") for field in fields[1:])
+    key = (round(tune, 6), round(gate, 6))
+    if key in grid:
+        raise ModelError(f"{where}: C-V point at Vtune {tune:g} V and gate {gate:g} V given twice")
+    grid[key] = (c * 1e-15, g * 1e-6)
+
+
+def _table(grid, path):
     if not grid:
         raise ModelError(f"{path}: no varactor C-V points")
     tunes = sorted({tune for tune, _ in grid})
@@ -346,12 +424,11 @@ def read_blocks(*paths):
     holes = [(tune, gate) for tune in tunes for gate in gates if (tune, gate) not in grid]
     if holes:
         raise ModelError(f"{path}: varactor table has no point at Vtune {holes[0][0]:g} V, gate {holes[0][1]:g} V")
-    table = VaractorTable(
+    return VaractorTable(
         tunes, gates,
         [[grid[tune, gate][0] for gate in gates] for tune in tunes],
         [[grid[tune, gate][1] for gate in gates] for tune in tunes],
     )
-    return Blocks(values, table, path)
 
 
 def _lines(paths):

@@ -247,6 +247,13 @@ def startup(t, v, t0=0.0, window=WINDOW, min_swing=MIN_SWING, f_range=F_RANGE,
     }
 
 
+def step_error(coarse, fine, window=WINDOW):
+    """Frequencies of one setting run at a coarse and a fine time step, and their difference in % of the fine one."""
+    f_coarse = steady(*coarse, window=window)["frequency"]
+    f_fine = steady(*fine, window=window)["frequency"]
+    return {"coarse": f_coarse, "fine": f_fine, "error_pct": abs(f_coarse - f_fine) / f_fine * 100}
+
+
 # COMMAND LINE
 
 def _differential(names, data, p, n, path):
@@ -279,9 +286,31 @@ def main(argv=None):
         command.add_argument("--prefix", default="", help="prepended with an underscore to each name")
         if name == "startup":
             command.add_argument("--t0", type=float, default=0.0, help="start of the supply ramp in s")
+    text = "frequency at a coarse and a fine time step and their difference"
+    command = commands.add_parser("convergence", help=text, description=text)
+    command.add_argument("coarse", help="wrdata file of the run at the coarse step")
+    command.add_argument("fine", help="wrdata file of the same run at the fine step")
+    command.add_argument("--p", required=True, help="column of the positive output")
+    command.add_argument("--n", required=True, help="column of the negative output")
+    command.add_argument("--window", type=float, default=WINDOW, help="settling window in s")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "convergence":
+            runs = []
+            for path in (args.coarse, args.fine):
+                names, data = read_wrdata(path)
+                runs.append((data[:, 0], _differential(names, data, args.p, args.n, path)))
+            result = step_error(*runs, window=args.window)
+            figures = [
+                ("f_coarse_ghz", f"{result['coarse'] / 1e9:.4f}"),
+                ("f_fine_ghz", f"{result['fine'] / 1e9:.4f}"),
+                ("step_error_pct", f"{result['error_pct']:.3f}"),
+            ]
+            for name, value in figures:
+                print(f"{name} = {value}")
+            return 0
+
         names, data = read_wrdata(args.file)
         t = data[:, 0]
         v = _differential(names, data, args.p, args.n, args.file)

@@ -198,3 +198,53 @@ The first cut was reviewed by reading its netlists, benches and waveforms, with 
      - medium
      - make lg-sweep now sweeps Lg, Ccoup, Nx and the start current and picks by negative conductance per fF at slow and 125 C. No Lg beats the crossing wire alone at the same capacitance (347 uS/fF at 20 pH, 284 at 250 pH), so Lg is 20 pH, Nx 3, Ccoup 58.7 fF and the replica runs at 1.6 mA per emitter.
      - make lg-sweep (doc/lg_sweep.csv, doc/lg_sweep.png)
+
+Review of the corners
+---------------------
+
+The drawn core's whole run, with every row on the extracted core, was reviewed by reading its netlists, benches, notes and datasheet, with a linear-tank integration check, and the revised plan was read by one reviewer who had no part in it. Each finding is kept with the fix taken so far and the test or run that covers it. A finding whose cover belongs to a later part names the item in signoff/pending that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - PV-1
+     - The tail-less pair runs voltage-limited. Its settled peak forward VBC is 0.81 to 0.93 V at -40 C, and cutting the replica's current to 9% at fast, 1.32 V and -40 C moved it only from 0.926 to 0.893 V, because the AC-coupled bases rectify.
+     - high
+     - Not fixed. Four attempts (current-fed bases with a replica loop, the centre tap moved both ways, the feed current scaled from 15 to 150%, and a smaller Ccoup) are recorded in the design notes. Current-fed bases lowered VBC by 0.12 to 0.17 V but left 250 mVpp at the LO port at slow and 125 C, and at fast and -40 C the pair's current no longer followed its feed. The stress bench now prints the settled VBC of both pair transistors, held by the project row pair_vbc.
+     - pair_vbc row (stress bench, vbc_pair_settled_v), open in signoff/pending with pair_saturation
+   * - PV-2
+     - The transients were not converged. Gear at a 0.5 ps maximum step reads a linear 61 GHz tank 1.03% low, and the saturated pair's frequency moves with the step without settling.
+     - high
+     - Every transient now runs at a 0.1 ps maximum step. make step-study records the kit's model at 0.5, 0.1, 0.02 and 0.005 ps, trtol 1 and the epi-charge diagnostic at the three points of the review (doc/step_study.csv, design notes). The convergence bench holds the nominal point at 0.1 against 0.02 ps. It reads 1.185% against its 0.2% row, because the pair still saturates (PV-1).
+     - convergence row (open in signoff/pending), make step-study
+   * - PV-3
+     - The varactor gates sit on the centre tap, whose noise at 1 MHz is 190 to 270 nV/rtHz, so the estimate is -66.0 dBc/Hz at tt and -79.9 at slow and 125 C.
+     - high
+     - Not taken up yet. The quiet tank supply and the varactor bias off the centre tap come after the saturation fix.
+     - phase_noise, open in signoff/pending
+   * - PV-4
+     - Start margin 1.05 at slow, 1.08 V and 125 C, with the pair holding at most about 30% of the tank capacitance.
+     - high
+     - Not taken up yet. The per-side budget and the bank's range come after the saturation fix.
+     - start_margin and start_margin_transient, open in signoff/pending
+   * - PV-5
+     - The span budget omitted the pair's capacitance change with temperature and current, and the measured band edges moved with temperature in a way that the time step can explain.
+     - medium
+     - Not taken up yet. The drift figure of the band bench comes with the varactor's new bias.
+     - chirp_high, open in signoff/pending
+   * - PV-6
+     - make sim failed on a fresh clone because it needed the extracted core.
+     - medium
+     - make sim now builds the layout and the extracted core first, and .ci/run calls make sim right after the tests, before it draws the core itself.
+     - .ci/run
+   * - PV-7
+     - CI used 186.1 CPU minutes against 150, the band bench 95.7 of them, because half of its slow runs had not settled after 1.5 ns.
+     - medium
+     - Partly fixed. The band runs start from a 10 mA kick that rings the tank near its settled swing, and the margin bench's start-up transient is 4 ns instead of 5. A band run from one long transient with stepped settings was tried and not taken (design notes). The 0.1 ps step cost most of what was saved.
+     - README CPU table, cpu_budget open in signoff/pending

@@ -52,7 +52,7 @@ xkick xdut.tp xdut.tn tank_kick
 
 .control
 save v(lop) v(lon) v(xdut.tp) v(xdut.tn) i(vdd) i(viref)
-tran 0.25p {RUN_NS}n 0 0.5p uic
+tran 0.1p {RUN_NS}n 0 0.1p uic
 let p_w = -i(vdd)*{supply} + i(viref)*{supply}
 set wr_singlescale
 set wr_vecnames

@@ -167,3 +167,53 @@ def test_vtune_scatter_beyond_noise_refused():
 
     with pytest.raises(BandError, match="monotonic"):
         vtune_at(61.3, curve)
+
+
+# SEARCH FROM A MODEL GUESS
+
+def test_vtune_good_guess_takes_one_run():
+    curve = Counted(lambda v: 58.0 + 5.0 * v)
+    assert vtune_at(61.0, curve, f_low=58.0, f_high=64.0, guess=0.601) == pytest.approx(0.6, abs=0.01)
+    assert curve.calls == 1
+
+
+@pytest.mark.parametrize("guess, most", [(0.30, 3), (0.40, 3), (0.75, MAX_CALLS + 1)])
+def test_vtune_guess_on_either_side_narrows_the_bracket(guess, most):
+    curve = Counted(lambda v: 57.0 + 6.0 * math.sqrt(v + 0.1))
+    expected = ((61.0 - 57.0) / 6.0) ** 2 - 0.1
+    assert vtune_at(61.0, curve, f_low=curve.function(0.0), f_high=curve.function(1.2),
+                    guess=guess) == pytest.approx(expected, abs=0.01)
+    assert curve.calls <= most
+
+
+@pytest.mark.parametrize("guess", [-0.5, 0.0, 1.2, 3.0])
+def test_vtune_guess_outside_the_bracket_is_not_run(guess):
+    curve = Counted(lambda v: 58.0 + 5.0 * v)
+    assert vtune_at(61.0, curve, f_low=58.0, f_high=64.0, guess=guess) == pytest.approx(0.6, abs=0.01)
+    assert curve.calls <= MAX_CALLS
+
+
+def test_vtune_garbled_guess_refused():
+    with pytest.raises(BandError):
+        vtune_at(61.0, lambda v: 58.0 + 5.0 * v, guess=float("nan"))
+
+
+def test_vtune_guess_off_a_non_monotonic_curve_refused():
+    with pytest.raises(BandError):
+        vtune_at(61.0, lambda v: 70.0 if 0.3 < v < 0.5 else 58.0 + 5.0 * v, f_low=58.0, f_high=64.0, guess=0.4)
+
+
+def test_vtune_guess_with_the_model_slope_takes_two_runs():
+    # the guess misses by 20 mV, and the model's slope corrects it
+    curve = Counted(lambda v: 57.0 + 6.0 * math.sqrt(v + 0.1))
+    expected = ((61.0 - 57.0) / 6.0) ** 2 - 0.1
+    slope = 3.0 / math.sqrt(expected + 0.1)
+    assert vtune_at(61.0, curve, f_low=curve.function(0.0), f_high=curve.function(1.2),
+                    guess=expected - 0.02, slope=slope) == pytest.approx(expected, abs=0.005)
+    assert curve.calls == 2
+
+
+@pytest.mark.parametrize("slope", [0.0, -4.0, float("inf")])
+def test_vtune_bad_model_slope_refused(slope):
+    with pytest.raises(BandError):
+        vtune_at(61.0, lambda v: 58.0 + 5.0 * v, f_low=58.0, f_high=64.0, guess=0.5, slope=slope)

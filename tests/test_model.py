@@ -286,3 +286,72 @@ def test_repeated_block_value_is_refused(tmp_path):
 def test_missing_block_log_is_refused(tmp_path):
     with pytest.raises(ModelError, match="no such file"):
         model.read_blocks(tmp_path / "blocks.log")
+
+
+# ONE CODE'S TUNING CURVE
+
+def flat_gate_table():
+    # C falls by 20 fF per volt of Vtune and does not depend on the gate
+    capacitance = [[(40 - 20 * tune) * 1e-15 for _ in GATES] for tune in TUNES]
+    conductance = [[1e-3 for _ in GATES] for _ in TUNES]
+    return model.VaractorTable(TUNES, GATES, capacitance, conductance)
+
+
+def exact_edges(inductance=60e-12, fixed=80e-15):
+    f = lambda tune: model.resonance(inductance, fixed + (40 - 20 * tune) * 1e-15)
+    return f, [(0.0, f(0.0), 0.8, 0.2), (1.2, f(1.2), 0.8, 0.2)]
+
+
+def test_tuning_curve_through_its_edges_finds_l_and_c0():
+    f, edges = exact_edges()
+    curve = model.tuning_curve(flat_gate_table(), edges)
+    for tune in (0.0, 0.3, 0.6, 1.2):
+        assert curve(tune) == pytest.approx(f(tune), rel=1e-9)
+
+
+def test_tuning_curve_takes_the_edges_in_either_order():
+    f, edges = exact_edges()
+    forward = model.tuning_curve(flat_gate_table(), edges)
+    backward = model.tuning_curve(flat_gate_table(), edges[::-1])
+    assert forward(0.45) == pytest.approx(backward(0.45), rel=1e-12)
+
+
+def test_vtune_for_a_known_target():
+    # 1 / (2 pi f)^2 = L (C0 + 40 fF - 20 fF/V x Vtune), solved for Vtune
+    inductance, fixed = 60e-12, 80e-15
+    f, edges = exact_edges(inductance, fixed)
+    target = f(0.7)
+    expected = (fixed + 40e-15 - 1 / ((2 * math.pi * target) ** 2 * inductance)) / 20e-15
+    curve = model.tuning_curve(flat_gate_table(), edges)
+    assert model.vtune_for(curve, target, 0.0, 1.2) == pytest.approx(expected, abs=1e-4)
+    assert expected == pytest.approx(0.7, abs=1e-9)
+
+
+def test_vtune_for_outside_the_curve_is_none():
+    f, edges = exact_edges()
+    curve = model.tuning_curve(flat_gate_table(), edges)
+    assert model.vtune_for(curve, f(0.0) * 0.99, 0.0, 1.2) is None
+    assert model.vtune_for(curve, f(1.2) * 1.01, 0.0, 1.2) is None
+
+
+@pytest.mark.parametrize("edges", [
+    [(0.0, 60e9, 0.8, 0.2), (0.0, 62e9, 0.8, 0.2)],
+    [(0.0, float("nan"), 0.8, 0.2), (1.2, 62e9, 0.8, 0.2)],
+    [(0.0, 60e9, 0.8, 0.2), (1.2, -62e9, 0.8, 0.2)],
+    [(0.0, 62e9, 0.8, 0.2), (1.2, 60e9, 0.8, 0.2)],
+])
+def test_tuning_curve_refuses_garbled_edges(edges):
+    with pytest.raises(ModelError):
+        model.tuning_curve(flat_gate_table(), edges)
+
+
+def test_read_varactor_alone(tmp_path):
+    path = block_log(tmp_path, values={})
+    table = model.read_varactor(path)
+    assert table.tunes == TUNES and table.gates == GATES
+
+
+def test_read_varactor_refuses_a_missing_point(tmp_path):
+    cv = [f"cv {tune:.3f} {gate:.4f} 40.0 1000.0" for tune in TUNES for gate in GATES][:-1]
+    with pytest.raises(ModelError):
+        model.read_varactor(block_log(tmp_path, values={}, cv=cv))

@@ -18,6 +18,7 @@ from cunris.waveform import (
     settled_swing,
     startup,
     steady,
+    step_error,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -367,3 +368,52 @@ def test_cli_unknown_column_exits_1(startup_file):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "v(out_p)" in done.stderr
+
+
+# TIME-STEP CONVERGENCE
+
+def test_step_error_known_answer():
+    t = uniform_time(1.2e-9)
+    coarse = (t, steady_sine(t, f=F * 1.002))
+    fine = (t, steady_sine(t))
+    result = step_error(coarse, fine)
+    assert result["coarse"] == pytest.approx(F * 1.002, rel=1e-5)
+    assert result["fine"] == pytest.approx(F, rel=1e-5)
+    assert result["error_pct"] == pytest.approx(0.2, abs=0.002)
+
+
+def test_step_error_is_taken_against_the_fine_run_in_either_order():
+    t = uniform_time(1.2e-9)
+    low, high = (t, steady_sine(t)), (t, steady_sine(t, f=F * 1.01))
+    assert step_error(high, low)["error_pct"] == pytest.approx(1.0, abs=0.005)
+    assert step_error(low, high)["error_pct"] == pytest.approx(1 / 1.01, abs=0.005)
+
+
+def test_step_error_refuses_an_unsettled_run():
+    t = uniform_time(1.2e-9)
+    rising = (t, oscillation(t, lambda x: SWING * (1 - np.exp(-x / 1e-9))))
+    with pytest.raises(NotSettled):
+        step_error((t, steady_sine(t)), rising)
+
+
+def test_cli_convergence(tmp_path):
+    t = uniform_time(1.2e-9)
+    coarse = write_wrdata(tmp_path / "coarse.txt", t, steady_sine(t, f=F * 0.995))
+    fine = write_wrdata(tmp_path / "fine.txt", t, steady_sine(t))
+    done = run("convergence", coarse, fine, "--p", "v(outp)", "--n", "v(outn)")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert list(found) == ["f_coarse_ghz", "f_fine_ghz", "step_error_pct"]
+    assert float(found["f_coarse_ghz"]) == pytest.approx(F * 0.995 / 1e9, rel=1e-5)
+    assert float(found["step_error_pct"]) == pytest.approx(0.5, abs=0.002)
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "wrdata_empty.txt", "wrdata_text_in_number.txt"])
+def test_cli_convergence_garbled_file_exits_1(tmp_path, name):
+    t = uniform_time(1.2e-9)
+    good = write_wrdata(tmp_path / "good.txt", t, steady_sine(t))
+    for files in ((CASES / name, good), (good, CASES / name)):
+        done = run("convergence", *files, "--p", "v(outp)", "--n", "v(outn)")
+        assert done.returncode == 1
+        assert done.stdout == ""
+        assert done.stderr.strip()

@@ -83,10 +83,11 @@ The project needs these tools on the PATH: ngspice (45 or later), Magic, netgen 
 
 | command | what it does |
 |---|---|
-| `make sim` | whole VCO at tt, code 3, Vtune 0.6 V; prints frequency, output swing and power |
+| `make sim` | draws and extracts the core if needed, then the whole VCO at tt, code 3, Vtune 0.6 V; prints frequency, output swing and power |
 | `make test` | tests of the trim and of the measurement code |
 | `make lg-sweep` | pair negative conductance per fF against Lg, Ccoup, Nx and start current at 61 GHz, tt and slow at -40 and 125 C, into doc/lg_sweep.csv and doc/lg_sweep.png |
 | `make drift` | frequency, swing and power from 4 to 30 ns after the supply ramp at tt and at slow and 125 C, into doc/drift.csv and doc/drift.png |
+| `make step-study` | the whole VCO on the extracted core at maximum steps of 0.5 to 0.005 ps, with trtol 1 and with the HBT card's epi charge removed as a diagnostic, at three points, into doc/step_study.csv |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.csv (summary in doc/crossings.md) |
 | `make layout` | draws the core into build/layout/core.gds (never committed) |
 | `make extract` | the layout, then the extracted core that signoff/cunris.toml simulates, build/extracted/core_reduced.spice |
@@ -94,7 +95,7 @@ The project needs these tools on the PATH: ngspice (45 or later), Magic, netgen 
 | `make datasheet` | regenerates the tables and tuning plots of doc/datasheet.md from the last whole run |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make results` | copies the results table and the CPU times of the last whole run into this README |
-| `.ci/run` | the tests, the drawn core, then a whole sign-off run of every configuration, then the open items |
+| `.ci/run` | the tests, `make sim` as a new user runs it, the drawn core, then a whole sign-off run of every configuration, then the open items |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. Open items, each with its best figure and reason, are listed in signoff/pending, which CI prints.
 

@@ -137,3 +137,57 @@ Attempts on the circuit:
 2. Base feeds of 20 kohm (replica feed 60 kohm): VBC 0.666 V at tt, but 0.863 V at fast, 1.32 V and -40 C, where the swing is still set by saturation (2.41 Vpp on the tank, 30.5 mW), and the start margin at slow and 125 C fell from 1.37 to 1.20 because the replica would need vbp at 1.02 V from 1.08 V. Rejected.
 3. Pair bases fed from a divider of the centre tap, with a current limit on the pass device (operating point only). The pair then loads the centre tap like 3.6 ohm, the regulator loses almost all its loop gain, and each side starts at 1.2 to 2.6 mA instead of 3.9 mA at tt. A current limit also cannot sit near the rest current, because slow and 125 C needs two to three times the rest current to keep 300 mVpp at the LO port.
 A working control needs the regulator loop redesigned around the replica, not a resize. pair_saturation stays open.
+
+## Time-step study on the extracted core
+make step-study (scripts/step_study.py, into doc/step_study.csv) runs the band bench's oscillator run on the extracted core, 1.5 ns from the operating point with its 10 mA kick, and reads the frequency and the peak forward VBC of the pair over the last 0.3 ns. It ran once on the circuits of ae0cb69, three runs at a time, 38 CPU minutes in all.
+
+| point | step | f (GHz) | VBC (V) | CPU (s) |
+|---|---|---|---|---|
+| tt, code 3, Vtune 0.6 V | 0.5 ps | 61.461 | 0.751 | 37 |
+| | 0.1 ps | 61.530 | 0.748 | 40 |
+| | 0.02 ps | 62.271 | 0.706 | 108 |
+| | 0.005 ps | 62.894 | 0.663 | 312 |
+| | 0.5 ps, trtol 1 | stopped, 'timestep too small' at 0.1 ns | | 9 |
+| | qco = 0, 0.1 ps | 60.650 | 0.791 | 43 |
+| | qco = 0, 0.02 ps | 60.737 | 0.788 | 104 |
+| tt, code 0, Vtune 1.2 V | 0.5 ps | 64.048 | 0.765 | 43 |
+| | 0.1 ps | 64.072 | 0.764 | 50 |
+| | 0.02 ps | 64.682 | 0.734 | 105 |
+| | 0.005 ps | 65.426 | 0.688 | 321 |
+| | 0.5 ps, trtol 1 | 65.255 | 0.702 | 212 |
+| | qco = 0, 0.1 ps | 62.429 | 0.824 | 59 |
+| | qco = 0, 0.02 ps | 62.635 | 0.819 | 99 |
+| fast, 1.32 V, -40 C, code 0, Vtune 1.2 V | 0.5 ps | 63.468 | 0.924 | 26 |
+| | 0.1 ps | 63.497 | 0.922 | 32 |
+| | 0.02 ps | 64.589 | 0.882 | 103 |
+| | 0.005 ps | 65.843 | 0.835 | 341 |
+| | 0.5 ps, trtol 1 | 64.339 | 0.892 | 99 |
+| | qco = 0, 0.1 ps | 63.025 | 0.939 | 28 |
+| | qco = 0, 0.02 ps | 63.142 | 0.939 | 97 |
+
+The qco = 0 rows use a copy of the kit's HBT card with its epi charge removed, made under build/ by the script. That copy is a diagnostic and no design run uses it.
+- With the kit's card the frequency rises by 1.4 to 2.3 GHz from 0.1 to 0.005 ps and is still rising, while the peak forward VBC falls by 76 to 87 mV. The 0.5 and 0.1 ps runs agree within 0.1%, so comparing those two alone would hide the error.
+- Without the epi charge a fivefold finer step moves the frequency by 0.14 to 0.33% only. The step dependence therefore comes with the card's epi charge in saturation, as the driven single-device runs showed before.
+- trtol 1 at 0.5 ps lands near the 0.005 ps answer at one point, between 0.02 and 0.005 ps at another, and stops at the third. It is no substitute for a smaller step.
+- The CPU time does not follow the step one to one, because the RF-mode MOS charge nodes already force short steps in part of each cycle. 0.1 ps cost 7 to 21% more than 0.5 ps, 0.02 ps two to three times as much and 0.005 ps six to eleven times.
+
+Every transient now runs at a 0.1 ps maximum step, which reads a linear tank within 0.05%. The convergence bench holds the nominal point at 0.1 against 0.02 ps. It read 1.185% (61.528 against 62.266 GHz, signoff sim at tt), against the 0.2% of its row, which stays open with pair_saturation.
+
+## Pair saturation: second series of attempts
+The settled peak forward VBC must stay at or under 0.6 V at every corner and temperature, while the start margin at slow and 125 C must not fall. The attempts ran on copies of the core's schematic with the tank coil unchanged, so their frequencies lie 6 to 12% above the extracted core's. Each was a 2 ns run from the operating point at 0.1 ps (fast, 1.32 V, -40 C, code 0, Vtune 1.2 V; tt, code 3, Vtune 0.6 V; slow, 1.08 V, 125 C, code 7, Vtune 0). The reference runs of the design read a settled VBC of 0.892, 0.727 and 0.439 V, and 355 mVpp at the LO port at slow and 125 C.
+
+1. Current-fed bases. The 2 kohm rppd feeds were replaced by PMOS current sources (3u x 1u per base), mirrored from a diode whose current an NMOS sets from the replica's collector, so the replica loop holds the pair's base current rather than its base voltage. The tank-supply reference moved to vbb. In class C a current-fed base lets its DC fall as the swing grows, so the pair's average current stays near its rest value and the amplitude is held by current rather than by saturation. VBC fell to 0.775, 0.559 and 0.296 V, but the slow and 125 C swing fell to 581 mVpp on the tank and 250 mVpp at the LO port, under the specification's 300 mV. At a start margin near 1.3 a current-limited pair swings only a few thermal voltages at the base. The feeds also ran in triode at slow (VDS 0.14 V against a VDSAT of 0.16 V at -40 C).
+2. The same with the centre tap moved. A reference ratio 0.07 V higher raised the fast, -40 C swing from 2.23 to 2.43 Vpp and left VBC at 0.772 V. A ratio 0.08 V lower cut the swing to 1.91 Vpp and left VBC at 0.743 V. At fast and -40 C the pair still saturates to the same depth, whatever the tap.
+3. The pair's feed current scaled. With the lower tap at fast and -40 C, the pair drew 5.4 to 5.6 mA from the centre tap at 100%, 60%, 30% and 15% of the feed, and VBC stayed at 0.74 to 0.76 V, so there the feed no longer sets the pair's current. With a beta near 2000 the feed is only 1 to 2 uA per base, and a base current of that size can be outweighed by the base-collector junction's avalanche current at a VCB near 1 V. That cause was not isolated in a run of its own. At slow and 125 C, 150% of the feed with the higher tap brought the LO swing back to 327 mVpp with VBC at 0.341 V, and at tt the same setting read 0.571 V.
+4. Ccoup from 58.7 to 35 fF on the design as it is. VBC at fast and -40 C moved only from 0.892 to 0.873 V, while slow and 125 C barely oscillated (172 mVpp on the tank after 2 ns).
+
+None of them holds 0.6 V at fast and -40 C without losing the swing or the margin at slow and 125 C. The excess gain at fast and -40 C is several times that at slow and 125 C, because the tank's Rp at code 0 and Vtune 1.2 V is about three times that at code 7 and Vtune 0. A fixed setting cannot span that, and a current-fed pair cannot be controlled from its feed once that feed is as small as a cold, fast beta makes it. What is left is a control that cuts the pair's large-signal gain at the fast and cold corners only, fast enough to avoid squegging, or a pair with emitter degeneration sized so that Rp over Re sets the gain. pair_saturation, pair_vbc and convergence stay open.
+
+## Band runs repeated at slow
+With the shorter 1.2 ns runs that the 0.1 ps step first got, 11 to 15 of the 23 band runs at each slow temperature had not settled and ran again for 2.4 ns (signoff sim, band bench at slow), and the bench took 49 CPU minutes for the three temperatures. The 10 mV kick spent 0.3 to 0.5 ns growing the swing before the slow settling of the bias and the centre tap began. The kick is now 10 mA for 5 ps, which rings the tank up to about 0.3 V at once, and the runs last 1.5 ns. In the reruns the envelope moved by 0.2 to 0.8% between the last two 0.3 ns windows of 1.5 ns.
+
+## Band edges from one long run (trial)
+We tried running the band edges as one transient that steps the code and Vtune every 0.9 ns, to save the growth of each run. At slow and 125 C the code 7 edges agreed with separate runs within 0.004%, but the code 6 edges read 0.14% and 0.11% off, and the last segment was still moving after a Vtune step of 1.2 V, because the Vtune node settles through the loop filter's 1 kohm arm and the centre tap follows the oscillating load. The saving was about 30%, at an error comparable with the margins of the band rows. It is not taken.
+
+## Second transient of one deck stopped at its first step
+The convergence bench runs the same setting at 0.1 and then at 0.02 ps in one deck. The second run stopped at its first time point in the pair transistor ('timestep too small'). A reset between the two runs fixed it.
