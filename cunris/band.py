@@ -108,28 +108,30 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
             )
         return f_vtune
 
+    def narrow(vtune):
+        """Simulate vtune inside the bracket, keep it as a new end, and say whether it is the answer."""
+        nonlocal lo, hi, f_lo, f_hi
+        f_vtune = inside(vtune)
+        if abs(f_vtune - target) <= (f_hi - f_lo) / (hi - lo) * resolution / 2:
+            return True, f_vtune
+        if f_vtune < target:
+            lo, f_lo = vtune, f_vtune
+        else:
+            hi, f_hi = vtune, f_vtune
+        return False, f_vtune
+
     # MODEL GUESS
     if guess is not None:
         guess = _finite(guess, "guess")
         if slope is not None and not _finite(slope, "slope") > 0:
             raise BandError(f"model slope {slope:g} is not positive")
         if lo < guess < hi:
-            f_guess = inside(guess)
-            if abs(f_guess - target) <= (f_hi - f_lo) / (hi - lo) * resolution / 2:
+            found, f_guess = narrow(guess)
+            if found:
                 return guess
-            if f_guess < target:
-                lo, f_lo = guess, f_guess
-            else:
-                hi, f_hi = guess, f_guess
             corrected = None if slope is None else guess + (target - f_guess) / slope
-            if corrected is not None and lo < corrected < hi:
-                f_corrected = inside(corrected)
-                if abs(f_corrected - target) <= (f_hi - f_lo) / (hi - lo) * resolution / 2:
-                    return corrected
-                if f_corrected < target:
-                    lo, f_lo = corrected, f_corrected
-                else:
-                    hi, f_hi = corrected, f_corrected
+            if corrected is not None and lo < corrected < hi and narrow(corrected)[0]:
+                return corrected
 
     # ILLINOIS SEARCH
     # Regula falsi converges in a few simulations on a smooth tuning curve.
