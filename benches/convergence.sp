@@ -2,9 +2,6 @@ Cunris time-step convergence: code 3, Vtune 0.6 V at a 0.1 and a 0.02 ps maximum
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
-* KLU solves these decks about a fifth faster than Sparse.
-.option klu
-
 * SUPPLIES
 vdd vdd 0 dc {vdd}
 vsoc vsoc 0 dc {vdd}

@@ -2,9 +2,6 @@ Cunris nominal: code 3, Vtune 0.6 V, frequency and power
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
-* KLU solves these decks about a fifth faster than Sparse.
-.option klu
-
 * SUPPLIES
 vdd vdd 0 dc {vdd} pwl(0 0 100p {vdd})
 vsoc vsoc 0 dc {vdd} pwl(0 0 100p {vdd})

@@ -2,9 +2,6 @@ Cunris start-up: 100 ps supply ramp, 1 mV tank imbalance, code 3, Vtune 0.6 V
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
-* KLU solves these decks about a fifth faster than Sparse.
-.option klu
-
 xdrive vdd vtune iref code0 code1 code2 lop lon 0 startup_drive
 xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris
 xkick xdut.tp xdut.tn tank_kick

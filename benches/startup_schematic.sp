@@ -1,9 +1,6 @@
 Cunris start-up with the core on its schematic, as the startup bench
 .include benches/fixture.spice
 
-* KLU solves these decks about a fifth faster than Sparse.
-.option klu
-
 xdrive vdd vtune iref code0 code1 code2 lop lon 0 startup_drive
 xdut vdd 0 vtune iref code0 code1 code2 lop lon cunris_schematic
 xkick xdut.xtop.tp xdut.xtop.tn tank_kick

@@ -2,9 +2,6 @@ Cunris device stress: codes 0 and 7, Vtune 0 and 1.2 V, from the supply ramp on
 .include circuits/cunris.spice
 .include benches/fixture.spice
 
-* KLU solves these decks about a fifth faster than Sparse.
-.option klu
-
 * SUPPLIES
 vdd vdd 0 dc {vdd} pwl(0 0 100p {vdd})
 vsoc vsoc 0 dc {vdd} pwl(0 0 100p {vdd})

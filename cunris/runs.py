@@ -32,9 +32,6 @@ def deck(code, vtune, supply=None, temperature=None, run_ns=RUN_NS):
     return "\n".join([
         f"Cunris oscillator run: code {code}, Vtune {vtune:.4f} V",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        "* KLU solves this deck about a fifth faster than Sparse. Decks with .noise",
-        "* keep Sparse, because KLU breaks .noise.",
-        ".option klu",
         *override,
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'circuits/cunris.spice'}",
