@@ -195,6 +195,6 @@ The convergence bench runs the same setting at 0.1 and then at 0.02 ps in one de
 ## CPU time of the 0.1 ps step
 The first whole run at the 0.1 ps step (signoff run of the working tree on 2026-12-23) took 292.5 CPU minutes by the README's table, against 186.1 in the last CI run at 0.5 ps. The margin bench went from 38.9 to 78.2 minutes although its start-up transient was cut from 5 to 4 ns, and the stress bench from 13.0 to 24.1. Both start from the supply ramp, and while the swing is still small the 0.1 ps limit sets every step, where 0.5 ps let the solver stride.
 
-The band bench's search for the Vtune of 61 GHz took 5 or 6 transistor runs per corner. It now fits the trimmed code's tuning curve through its two band edges with the varactor's C-V (an AC run of the varactor at the edges' tank DC and swing), runs the transistors first at the curve's answer and then at a Newton step from the curve's slope. At tt and 27 C the curve's first answer lay 17 mV below the transistors' (signoff sim, band bench), and the Newton step would have landed 1.5 mV from it. In the clean-clone CI run of ebdf150 the search took 2 or 3 transistor runs at every corner.
+The band bench's search for the Vtune of 61 GHz took 5 or 6 transistor runs per corner. It now fits the trimmed code's tuning curve through its two band edges with the varactor's C-V (an AC run of the varactor at the edges' tank DC and swing), runs the transistors first at the curve's answer and then at a Newton step from the curve's slope. At tt and 27 C the curve's first answer lay 17 mV below the transistors' (signoff sim, band bench), and the Newton step would have landed 1.5 mV from it. In the clean-clone CI run of aadac66 the search took 2 or 3 transistor runs at every corner.
 
 We also tried the KLU solver in every transient deck. One margin run (slow, 125 C, sample 10) took 39.5 s against 48.8 s with Sparse and gave the same Rp over abs(Rneg), and the nominal point read 61.532 against 61.528 GHz. In the clean-clone CI run of ebdf150, however, a band run at tt and -40 C stopped at 0.1 ns with 'timestep too small' in the pair, the operating point of one margin sample (slow, -40 C, sample 30) failed, and the margin bench took 79.6 CPU minutes under full load, no less than with Sparse. Both runs had passed with Sparse. KLU was taken out again.
