@@ -274,25 +274,27 @@ def main(argv=None):
         description="Measure a differential oscillator waveform from an ngspice wrdata file.",
     )
     commands = parser.add_subparsers(dest="command", required=True)
+
+    def signal_options(command):
+        command.add_argument("--p", required=True, help="column of the positive output")
+        command.add_argument("--n", required=True, help="column of the negative output")
+        command.add_argument("--window", type=float, default=WINDOW, help="settling window in s")
+        command.add_argument("--prefix", default="", help="prepended with an underscore to each name")
+
     for name, text in (
         ("startup", "start-up time to 90% of the settled swing, overshoot, swing and frequency"),
         ("steady", "frequency and swing over the last window"),
     ):
         command = commands.add_parser(name, help=text, description=text)
         command.add_argument("file", help="wrdata file with a time column and named vectors")
-        command.add_argument("--p", required=True, help="column of the positive output")
-        command.add_argument("--n", required=True, help="column of the negative output")
-        command.add_argument("--window", type=float, default=WINDOW, help="settling window in s")
-        command.add_argument("--prefix", default="", help="prepended with an underscore to each name")
+        signal_options(command)
         if name == "startup":
             command.add_argument("--t0", type=float, default=0.0, help="start of the supply ramp in s")
     text = "frequency at a coarse and a fine time step and their difference"
     command = commands.add_parser("convergence", help=text, description=text)
     command.add_argument("coarse", help="wrdata file of the run at the coarse step")
     command.add_argument("fine", help="wrdata file of the same run at the fine step")
-    command.add_argument("--p", required=True, help="column of the positive output")
-    command.add_argument("--n", required=True, help="column of the negative output")
-    command.add_argument("--window", type=float, default=WINDOW, help="settling window in s")
+    signal_options(command)
     args = parser.parse_args(argv)
 
     try:
@@ -307,13 +309,10 @@ def main(argv=None):
                 ("f_fine_ghz", f"{result['fine'] / 1e9:.4f}"),
                 ("step_error_pct", f"{result['error_pct']:.3f}"),
             ]
-            for name, value in figures:
-                print(f"{name} = {value}")
-            return 0
-
-        names, data = read_wrdata(args.file)
-        t = data[:, 0]
-        v = _differential(names, data, args.p, args.n, args.file)
+        else:
+            names, data = read_wrdata(args.file)
+            t = data[:, 0]
+            v = _differential(names, data, args.p, args.n, args.file)
         if args.command == "startup":
             result = startup(t, v, t0=args.t0, window=args.window)
             figures = [
@@ -322,7 +321,7 @@ def main(argv=None):
                 ("swing_mvpp", f"{result['swing'] * 1e3:.1f}"),
                 ("f_ghz", f"{result['frequency'] / 1e9:.3f}"),
             ]
-        else:
+        elif args.command == "steady":
             result = steady(t, v, window=args.window)
             figures = [
                 ("f_ghz", f"{result['frequency'] / 1e9:.3f}"),
