@@ -98,7 +98,7 @@ The project needs these tools on the PATH: ngspice (45 or later), Magic, netgen 
 
 | command | what it does |
 |---|---|
-| `make sim` | draws and extracts the core if needed, then the whole VCO at tt, code 3, Vtune 0.6 V; prints frequency, output swing and power |
+| `make sim` | draws and extracts the core, then the whole VCO at tt, code 3, Vtune 0.6 V; prints frequency, output swing and power |
 | `make test` | tests of the trim and of the measurement code |
 | `make lg-sweep` | pair negative conductance per fF against Lg, Ccoup, Nx and start current at 61 GHz, tt and slow at -40 and 125 C, into doc/lg_sweep.csv and doc/lg_sweep.png |
 | `make drift` | frequency, swing and power from 4 to 30 ns after the supply ramp at tt and at slow and 125 C, into doc/drift.csv and doc/drift.png |
