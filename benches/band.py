@@ -6,32 +6,30 @@ import sys
 from pathlib import Path
 
 from cunris import band, model, trim, waveform
-from cunris.runs import SimulationError, deck, run_deck, simulate, tank_deck, tank_swing, varactor_deck
+from cunris.runs import SimulationError, run_deck, simulate, tank_swing, varactor_deck
 
 CODES = range(8)
 TUNE_LOW, TUNE_HIGH = 0.0, 1.2
 TRIM_TUNE = 0.6
 TARGET_GHZ = trim.TARGET_GHZ
 SLOPE_STEP = 0.02  # V each side
+CARRY = 0.025  # V
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # TRIM AT 27 C AND 1.2 V
-    measured = [(code, simulate(folder, f"trim_code{code}", lambda ns: deck(code, TRIM_TUNE, 1.2, 27, ns))[0]) for code in (7, 0)]
+    measured = [(code, simulate(folder, f"trim_code{code}", code, TRIM_TUNE, supply=1.2, temperature=27)[0])
+                for code in (7, 0)]
     chosen, _ = trim.choose_code(measured, trim.AIM_GHZ)
     print(f"trim: code 0 {measured[1][1]:.3f} GHz, code 7 {measured[0][1]:.3f} GHz, chosen code {chosen}")
 
     # BAND EDGES AT THIS CORNER
-    # The trimmed code's runs also write the tank nodes for its tuning curve.
-    def edge_deck(code, tune):
-        return tank_deck(code, tune) if code == chosen else lambda ns: deck(code, tune, run_ns=ns)
-
     bands, swings = {}, []
     for code in CODES:
-        low, swing_low = simulate(folder, f"code{code}_low", edge_deck(code, TUNE_LOW))
-        high, swing_high = simulate(folder, f"code{code}_high", edge_deck(code, TUNE_HIGH))
+        low, swing_low = simulate(folder, f"code{code}_low", code, TUNE_LOW, tank=code == chosen)
+        high, swing_high = simulate(folder, f"code{code}_high", code, TUNE_HIGH, tank=code == chosen)
         bands[code] = (low, high)
         swings += [swing_low, swing_high]
         print(f"code {code}: {low:.3f} to {high:.3f} GHz, swing {swing_low:.1f} and {swing_high:.1f} mV")
@@ -39,13 +37,15 @@ def main():
 
     # VTUNE OF 61 GHZ ON THE TRIMMED CODE
     # The varactor's C-V through the two band edges puts the first run near
-    # 61 GHz, and every figure still comes from a transistor run.
+    # 61 GHz. From there the curve's slope carries a correction of up to 25 mV,
+    # which a 10% slope error moves by 2.5 mV, and a larger one is simulated.
     guess, slope = model_guess(folder, chosen, bands[chosen])
     steps = iter(range(100))
     vtune_61 = band.vtune_at(
         TARGET_GHZ,
-        lambda vtune: simulate(folder, f"search{next(steps)}", lambda ns: deck(chosen, vtune, run_ns=ns))[0],
-        TUNE_LOW, TUNE_HIGH, 0.01, f_low=bands[chosen][0], f_high=bands[chosen][1], guess=guess, slope=slope)
+        lambda vtune: simulate(folder, f"search{next(steps)}", chosen, vtune)[0],
+        TUNE_LOW, TUNE_HIGH, 0.01, f_low=bands[chosen][0], f_high=bands[chosen][1], guess=guess, slope=slope,
+        carry=CARRY)
     print(f"search: model guess {guess if guess is None else round(guess, 4)} V, {next(steps)} transistor runs")
 
     print(f"overlap_pct = {band.overlap_pct(bands):.3f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cunris import model, waveform
-from cunris.runs import ROOT, SimulationError, deck, run_deck, simulate, tank_deck, tank_swing, varactor_deck
+from cunris.runs import ROOT, SimulationError, run_deck, simulate, tank_swing, varactor_deck
 
 FIT_CODE, FIT_TUNE = 3, 0.6
 CHECK_CODES = (0, 3, 7)
@@ -157,7 +157,7 @@ def main():
 
     # FIT POINT
     transistor = {}
-    transistor[FIT_CODE, FIT_TUNE], _ = simulate(folder, run_name(FIT_CODE, FIT_TUNE), tank_deck(FIT_CODE, FIT_TUNE))
+    transistor[FIT_CODE, FIT_TUNE], _ = simulate(folder, run_name(FIT_CODE, FIT_TUNE), FIT_CODE, FIT_TUNE, tank=True)
     tank_dc, amplitude = tank_swing(folder / run_name(FIT_CODE, FIT_TUNE))
     f_fit = transistor[FIT_CODE, FIT_TUNE] * 1e9
     print(f"fit: code {FIT_CODE}, Vtune {FIT_TUNE} V: {f_fit / 1e9:.3f} GHz, tank DC {tank_dc:.3f} V, "
@@ -178,7 +178,7 @@ def main():
     for code in CHECK_CODES:
         for tune in CHECK_TUNES:
             if (code, tune) not in transistor:
-                transistor[code, tune], _ = simulate(folder, run_name(code, tune), lambda ns: deck(code, tune, run_ns=ns))
+                transistor[code, tune], _ = simulate(folder, run_name(code, tune), code, tune)
             predicted = vco.frequency(tune, code) / 1e9
             points.append((f"code {code}, Vtune {tune:g} V", predicted, transistor[code, tune]))
             print(f"code {code}, Vtune {tune:.1f} V: model {predicted:.3f} GHz, transistors "

@@ -63,11 +63,13 @@ def coverage(bands):
 
 
 def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=None, f_high=None,
-             noise=1e-4, guess=None, slope=None):
+             noise=1e-4, guess=None, slope=None, carry=None):
     """Vtune where a rising tuning curve reaches target, or None outside its range.
 
     A guess from a model of the curve is simulated first and narrows the bracket.
-    With the model's slope there, a second run corrects the guess by Newton's step.
+    With the model's slope there, Newton's step corrects the guess. A correction
+    of at most carry (V) is taken as the answer without a further run; a larger
+    one is simulated.
     """
     target = _finite(target, "target")
     lo = _finite(v_low, "v_low")
@@ -130,8 +132,11 @@ def vtune_at(target, f_of_vtune, v_low=0.0, v_high=1.2, resolution=0.01, f_low=N
             if found:
                 return guess
             corrected = None if slope is None else guess + (target - f_guess) / slope
-            if corrected is not None and lo < corrected < hi and narrow(corrected)[0]:
-                return corrected
+            if corrected is not None and lo < corrected < hi:
+                if carry is not None and abs(corrected - guess) <= carry:
+                    return corrected
+                if narrow(corrected)[0]:
+                    return corrected
 
     # ILLINOIS SEARCH
     # Regula falsi converges in a few simulations on a smooth tuning curve.

@@ -91,10 +91,11 @@ def prepare(case, library):
 
     os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
     os.environ["SIGNOFF_NETLIST"] = str(folder / "netlist.spice")
-    text = runs.deck(case["code"], case["vtune_v"], case["vdd_v"], case["temp_c"], RUN_NS)
+    text = runs.deck(case["code"], case["vtune_v"], case["vdd_v"], case["temp_c"], RUN_NS, check_from_ns=None)
     step = f"{case['max_step_ps']:g}p"
     text = replace_line(text, f"tran 0.1p {RUN_NS:g}n 0 0.1p", f"tran {step} {RUN_NS:g}n 0 {step}")
-    text = replace_line(text, "save v(lop) v(lon)", f"save v(lop) v(lon) {' '.join(PAIR)}")
+    text = replace_line(text, "save v(lop) v(lon) v(xdut.tp) v(xdut.tn)",
+                        f"save v(lop) v(lon) v(xdut.tp) v(xdut.tn) {' '.join(PAIR)}")
     text = replace_line(text, "wrdata run.txt v(lop) v(lon)", f"wrdata run.txt v(lop) v(lon) {' '.join(PAIR)}")
     (folder / "run.sp").write_text(text)
     return folder

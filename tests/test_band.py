@@ -217,3 +217,18 @@ def test_vtune_guess_with_the_model_slope_takes_two_runs():
 def test_vtune_bad_model_slope_refused(slope):
     with pytest.raises(BandError):
         vtune_at(61.0, lambda v: 58.0 + 5.0 * v, f_low=58.0, f_high=64.0, guess=0.5, slope=slope)
+
+
+def test_vtune_small_correction_is_carried_by_the_model():
+    # the model's slope is 10% off, so the carried answer lands 2 mV away
+    curve = Counted(lambda v: 58.0 + 5.0 * v)
+    assert vtune_at(61.0, curve, f_low=58.0, f_high=64.0, guess=0.58, slope=5.5,
+                    carry=0.025) == pytest.approx(0.6, abs=0.005)
+    assert curve.calls == 1
+
+
+def test_vtune_large_correction_is_simulated():
+    curve = Counted(lambda v: 58.0 + 5.0 * v)
+    assert vtune_at(61.0, curve, f_low=58.0, f_high=64.0, guess=0.55, slope=5.0,
+                    carry=0.025) == pytest.approx(0.6, abs=0.005)
+    assert curve.calls == 2
