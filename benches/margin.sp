@@ -76,58 +76,20 @@ else
 end
 alter vset dc = $worst_tune
 save v(xdut.tp) v(xdut.tn)
-* From 2 ns the run pauses every 0.2 ns. It stops once the tank swing has
-* settled above the 200 mVpp that counts as running: the mean rectified swing
-* over whole half-cycles in the last 0.3 ns within 0.8% of the 0.3 ns before.
-* It also stops from 3.1 ns if no cycle yet has reached 180 mVpp, 90% of the
-* least settled swing, because t90 then exceeds the 3 ns start-up limit.
-stop when time > 2n
+* The run pauses once, at 3.1 ns. If no cycle has reached 180 mVpp by then,
+* 90% of the least settled swing that counts as running, t90 exceeds the 3 ns
+* start-up limit whatever follows, so the run stops there. Checks at every
+* 0.2 ns crashed ngspice 45 in about one run of a hundred.
+stop when time > 3.1n
 tran 0.1p 4n 0 0.1p uic
-let check = 0
-while check lt 10
-  let n = length(time) - 1
-  let tnow = time[n]
-  let tank = v(xdut.tp) - v(xdut.tn)
-  let reached = vecmax(tank) - vecmin(tank)
-  * Windows start and end on zero crossings, found to the nearest time point.
-  * meas crashed ngspice 45 in this loop.
-  let positive = tank gt 0
-  let crossing = time[1,$&n] * ((positive[1,$&n] - positive[0,$&n - 1]) ne 0)
-  let tend = vecmax(crossing)
-  let tfrom = tend - 0.3n
-  let tstart = vecmin(crossing * (crossing ge tfrom) + (crossing lt tfrom))
-  let tfrom = tstart - 0.3n
-  let tfirst = vecmin(crossing * (crossing ge tfrom) + (crossing lt tfrom))
-  if (tfirst gt 0) * (tstart gt tfirst) * (tend gt tstart)
-    let last = (time gt tstart) * (time le tend)
-    let before = (time gt tfirst) * (time le tstart)
-    let swing = vecmax(tank * last - 10 * (1 - last)) - vecmin(tank * last + 10 * (1 - last))
-    let area = integ(abs(tank) * last)
-    let span = integ(last)
-    let level = area[n] / span[n]
-    let area = integ(abs(tank) * before)
-    let span = integ(before)
-    let level_before = area[n] / span[n]
-    if swing ge 0.2
-      if abs(level - level_before) le 0.008 * level
-        echo "start-up run stopped at $&tnow s: swing settled at $&swing V pp"
-        break
-      end
-    end
-  end
-  if tnow ge 3.1e-9
-    if reached lt 0.18
-      echo "start-up run stopped at $&tnow s: no cycle has reached 0.18 V pp, so t90 exceeds 3 ns"
-      break
-    end
-  end
+let tank = v(xdut.tp) - v(xdut.tn)
+let reached = vecmax(tank) - vecmin(tank)
+if reached lt 0.18
+  echo "start-up run stopped at 3.1 ns: no cycle has reached 0.18 V pp, so t90 exceeds 3 ns"
+else
+  unlet tank
   delete all
-  if check lt 9
-    let tnext = tnow + 0.2n
-    stop when time > $&tnext
-  end
   resume
-  let check = check + 1
 end
 set wr_singlescale
 set wr_vecnames

@@ -203,8 +203,8 @@ We also tried the KLU solver in every transient deck. One margin run (slow, 125 
 A band run at the fast corner and 27 C took 80 s against 25 s at slow: in deep saturation the solver's truncation control holds the step near 0.036 ps and rejects 30% of its steps (ngspice rusage of one run of the clean-clone CI run of aadac66, code 0, Vtune 0). The solver itself is not the lever: of one margin run's time, 49% is ngspice's own load and factorisation, 16% the RF-mode PSP instances with their non-quasi-static nodes and 15% the quasi-static ones (perf). What the benches can cut is simulated time.
 
 - The band and model runs now pause every 0.1 ns from 0.8 ns and stop once the LO swing has settled, with 3 ns as the longest run. The check compares the mean rectified LO voltage of the last 0.3 ns with the 0.3 ns before. A first version compared peak-to-peak values and stopped runs that the settled-swing check then refused. A second version compared plain 0.3 ns windows, whose partial half-cycles move the mean by up to 2.5% (tt, 125 C, code 1, Vtune 0), so it stopped early at random. Windows that start and end on zero crossings follow the settled-swing check within 0.1 to 0.4%. At tt and -40 C the tank's swing was still moving by 1.4% where the LO swing had settled, so runs whose tank DC and swing are read (the trimmed code's band edges and the model's fit point) also wait for the tank.
-- Using meas for the crossings crashed ngspice 45 (segmentation fault) in the model bench's fit run under signoff's own start-up file, and in the stress bench's loops at the check where the envelope had settled, with break and with a loop count alike. The crossings are now found from the time vector. The stress bench keeps its fixed 4 ns runs.
-- A margin sample stops once its tank swing has settled, or at 3.2 ns when no cycle has yet reached 180 mVpp, because its t90 then exceeds 3 ns whatever follows. At slow and 125 C, sample 1 took 26 s against 41 s. Samples that settle near 4 ns gain nothing.
+- Using meas for the crossings crashed ngspice 45 (segmentation fault) in the model bench's fit run under signoff's own start-up file, and in the stress bench's loops at the check where the envelope had settled, with break and with a loop count alike. The crossings are now found from the time vector. The stress bench keeps its fixed 4 ns runs. Even so, one of the 100 margin samples of the clean-clone CI run of 5b776a5 (slow, -40 C, sample 50) crashed at its fifth check, and the same deck ran through when repeated, so the crash is intermittent. A band or model run that fails runs again, and no band or model run of that CI run had to.
+- A margin sample has no second chance in signoff, so it now pauses only once, at 3.1 ns, and stops there when no cycle has yet reached 180 mVpp, because its t90 then exceeds 3 ns whatever follows. At slow and 125 C, sample 1 took 24 s against 41 s. The settled stop every 0.2 ns saved nothing at -40 C, where the samples settle near 4 ns, and it is gone.
 - Within one sign-off run, an oscillator run whose deck and included files match one already made is copied from it. The band bench's trim at 27 C and 1.2 V is the same run at every temperature of a process, and the model bench's codes 0 and 7 at Vtune 0 and 1.2 V are band edges of its corner.
 - The Vtune search takes the Newton correction from the model's slope without a further run where it is at most 25 mV. At tt the guesses lay 11 to 17 mV from the answers.
 - The pushing runs keep a fixed 1.5 ns, so that no stop enters a difference of two frequencies.
