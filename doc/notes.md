@@ -183,6 +183,25 @@ The settled peak forward VBC must stay at or under 0.6 V at every corner and tem
 
 None of them holds 0.6 V at fast and -40 C without losing the swing or the margin at slow and 125 C. The excess gain at fast and -40 C is several times that at slow and 125 C, because the tank's Rp at code 0 and Vtune 1.2 V is about three times that at code 7 and Vtune 0. A fixed setting cannot span that, and a current-fed pair cannot be controlled from its feed once that feed is as small as a cold, fast beta makes it. What is left is a control that cuts the pair's large-signal gain at the fast and cold corners only, fast enough to avoid squegging, or a pair with emitter degeneration sized so that Rp over Re sets the gain. pair_saturation, pair_vbc and convergence stay open.
 
+## Pair saturation: current-fed centre tap with an amplitude loop (trial)
+The fifth attempt of the second series replaced the tank-supply regulator by a PMOS current source (2800u) into the centre tap, with the pair's bases fed from a node held 0.06 to 0.19 V above the tap, so that the oscillation is current-limited as with a tail. AC-coupled NMOS followers on the tank nodes, compared with a matched reference follower, drive an error amplifier and an integrator that steers a 3.1 mA limit current onto the source. It ran on copies of the core's schematic with the tank coil unchanged (frequencies 6 to 12% above the extracted core's), from the operating point at 0.1 ps, 5 ns for the new design and 2 ns for the design as it is. The circuit was not taken into the project.
+
+| point | design | settled VBC | tank | LO | supply current |
+|---|---|---|---|---|---|
+| fast, 1.32 V, -40 C, code 0, Vtune 1.2 V | as it is | 0.892 V | 1971 mVpp | 752 mVpp | 25.9 mA |
+| | current-fed | 0.801 V | 1532 mVpp | 683 mVpp | 21.7 mA |
+| tt, code 3, Vtune 0.6 V | as it is | 0.727 V | 1712 mVpp | 683 mVpp | 19.2 mA |
+| | current-fed | 0.701 V | 1318 mVpp | 557 mVpp | 16.2 mA |
+| slow, 1.08 V, 125 C, code 7, Vtune 0 | as it is | 0.440 V | 879 mVpp | 355 mVpp | 13.8 mA |
+| | current-fed | 0.429 V | 923 mVpp | 368 mVpp | 17.1 mA |
+
+- The start margin at slow and 125 C rose from 1.264 to 1.388 (both read with the feeds at vss and the tap held at its operating point), and the source kept 58 to 72 mV above VDSAT at slow and 1.08 V. The integrator's output mirror sat in triode with no swing.
+- The followers read the peak less at 68 to 75 GHz than at 57 GHz, so one threshold that keeps the slow LO swing above 300 mVpp lets tt and fast swing 1.3 to 1.5 Vpp. A lower threshold gave 0.664 V at tt and 0.767 V at fast, with 307 mVpp at the LO port at slow and 125 C.
+- The level shift's follower draws more current at a higher supply, which adds up to 0.19 V to the peak VBC at fast. The loop settled 20 to 30 mV from the detector's balance because its clamp diode leaks, and at fast and tt the envelope still moved by about 10% with a period near 4 ns.
+- At power-up the source gate, 7.7 pF, is pulled down only by the limit current, so the tap stayed near 0.2 V for 2 ns. t90 was 4.32 ns at slow and -40 C and 2.87 ns at tt with 23.8% overshoot. A 4 pF gate capacitor started it quickly but overshot by 55% at tt.
+
+The current limit itself works. What it still needs is a detector flat from 57 to 75 GHz (or referenced to a replica at the tank's frequency), a level shift biased from a fixed current, a clamp that does not leak, and a soft start slower than the loop. pair_saturation, pair_vbc and convergence stay open.
+
 ## Band runs repeated at slow
 With the shorter 1.2 ns runs that the 0.1 ps step first got, 11 to 15 of the 23 band runs at each slow temperature had not settled and ran again for 2.4 ns (signoff sim, band bench at slow), and the bench took 49 CPU minutes for the three temperatures. The 10 mV kick spent 0.3 to 0.5 ns growing the swing before the slow settling of the bias and the centre tap began. The kick is now 10 mA for 5 ps, which rings the tank up to about 0.3 V at once, and the runs last 1.5 ns. In the reruns the envelope moved by 0.2 to 0.8% between the last two 0.3 ns windows of 1.5 ns.
 
@@ -210,3 +229,5 @@ A band run at the fast corner and 27 C took 80 s against 25 s at slow: in deep s
 - The pushing runs keep a fixed 1.5 ns, so that no stop enters a difference of two frequencies.
 
 At tt the band bench's three temperatures took 1431 s of run time against 1970 s in the CI run of aadac66, and its figures moved by at most 0.04% in frequency and 4.6 mV in Vtune (signoff sim, band bench at tt).
+
+The clean-clone CI run of 0d7d604 took 172.5 CPU minutes by the README's table against 253.3 for aadac66 (band 63.2 against 106.0, margin 54.4 against 69.7, model 5.6 against 16.6, MSB fault 8.3 against 13.4) and 28.4 minutes on 8 cores. It is still over the 150 minutes of the budget.
