@@ -230,4 +230,4 @@ A band run at the fast corner and 27 C took 80 s against 25 s at slow: in deep s
 
 At tt the band bench's three temperatures took 1431 s of run time against 1970 s in the CI run of aadac66, and its figures moved by at most 0.04% in frequency and 4.6 mV in Vtune (signoff sim, band bench at tt).
 
-The clean-clone CI run of 0d7d604 took 172.5 CPU minutes by the README's table against 253.3 for aadac66 (band 63.2 against 106.0, margin 54.4 against 69.7, model 5.6 against 16.6, MSB fault 8.3 against 13.4) and 28.4 minutes on 8 cores. It is still over the 150 minutes of the budget.
+The clean-clone CI run of 0d7d604 took 172.5 CPU minutes by the README's table against 253.3 for aadac66 (band 63.2 against 106.0, margin 54.4 against 69.7, model 5.6 against 16.6, MSB fault 8.3 against 13.4) and 28.4 minutes on 8 cores. The clean-clone CI run of 173f492, with the same benches, took 190.6 CPU minutes and 31.3 minutes, so two runs of one tree differ by about 10%. Both are over the 150 minutes of the budget.
