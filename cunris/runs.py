@@ -202,18 +202,25 @@ def check_settled(run, tank):
 RESULTS = ("run.sp", "run.log", "run.txt", "tank.txt")
 
 
+def setting(line):
+    """'.temp' or '.param NAME' for a line that sets one, else None."""
+    words = line.split("=")[0].split()
+    if words[:1] == [".temp"]:
+        return ".temp"
+    if words[:1] == [".param"] and len(words) > 1:
+        return f".param {words[1]}"
+    return None
+
+
 def run_key(text):
     """Digest of a deck with its included files in place, less comments and settings that later lines override."""
     lines = text.splitlines()
-    overridden = {line.split()[0] for line in lines if line.startswith(".temp")}
-    overridden |= {" ".join(line.split("=")[0].split()[:2]) for line in lines if line.startswith(".param vdd")}
+    overridden = {setting(line) for line in lines} - {None}
     content = []
     for line in lines:
         if line.startswith(".include "):
             included = Path(line.split(None, 1)[1].strip('"')).read_text().splitlines()
-            content += [part for part in included if not part.startswith("*")
-                        and not (part.split() and part.split()[0] in overridden)
-                        and " ".join(part.split("=")[0].split()[:2]) not in overridden]
+            content += [part for part in included if not part.startswith("*") and setting(part) not in overridden]
         elif not line.startswith("*"):
             content.append(line)
     return hashlib.sha256("\n".join(content).encode()).hexdigest()[:20]
