@@ -45,16 +45,18 @@ ihold p n dc 0 pwl(0 0 100p 37u 800p 37u 810p 0)
 .ends tank_kick
 
 * START-UP DRIVE
-* The 100 ps supply ramp, the SoC reference from zero, code 3, Vtune 0.6 V
-* and the LO load, as the start-up benches see them.
-.subckt startup_drive vdd vtune iref code0 code1 code2 lop lon vss
+* The 100 ps supply ramp, the SoC reference from zero, code 3 (or code 7 with
+* msb=1), Vtune 0.6 V unless set and the LO load, as the start-up benches see
+* them.
+.subckt startup_drive vdd vtune iref code0 code1 code2 lop lon vss msb=0 tune=0.6
 vdd vdd vss dc {vdd} pwl(0 0 100p {vdd})
 vsoc vsoc vss dc {vdd} pwl(0 0 100p {vdd})
 xref iref vsoc vss soc_iref
 xc0 code0 vdd vss code_bit
 xc1 code1 vdd vss code_bit
-xc2 code2 vss vss code_bit
-vset vset vss dc 0.6
+vmsb rail2 vss dc {msb*vdd} pwl(0 0 100p {msb*vdd})
+xc2 code2 rail2 vss code_bit
+vset vset vss dc {tune}
 xtune vtune vset vss tune_source
 xload lop lon vss lo_load
 .ends startup_drive

@@ -11,6 +11,25 @@ xmn0 iref iref vss vss sg13_lv_nmos w=10u l=0.25u ng=2
 xmn1 pg iref vss vss sg13_lv_nmos w=40u l=0.25u ng=8
 xmp0 pg pg vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 
+* START-UP REFERENCE
+* The SoC's reference can settle well after the supply ramp (about 1.5 ns at
+* slow and 125 C from a 1 um mirror). For about 2 ns after power-up the
+* multiplier takes the larger of iref and a resistor current: xmn5 copies
+* iref and sinks it from su, and only the excess enters xmn6 and its 4x copy
+* into pg. The resistor current stays under the 100 uA of iref at every corner
+* (about 43 uA at slow, 1.08 V and 125 C, 60 uA at tt and 87 uA at fast and
+* 1.32 V), so it never sets the settled bias, and porb opens the switch
+* afterwards, which leaves no static current.
+xcpor vdd por cap_cmim w=11.5u l=11.5u
+xrpor por vss vss rppd w=0.5u l=26u
+xpi porb por vdd vdd sg13_lv_pmos w=1u l=0.13u
+xni porb por vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsw sw porb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrsu sw su vss rppd w=0.5u l=17u
+xmn5 su iref vss vss sg13_lv_nmos w=10u l=0.25u ng=2
+xmn6 su su vss vss sg13_lv_nmos w=2.5u l=0.25u
+xmn7 pg su vss vss sg13_lv_nmos w=10u l=0.25u ng=2
+
 * PAIR REPLICA
 * The replica collector sits near 0.4 V, so its source keeps 0.6 V of VDS at
 * 1.08 V where a diode-connected replica at 0.95 V would leave only 0.13 V.

@@ -248,3 +248,8 @@ The drawn core's whole run, with every row on the extracted core, was reviewed b
      - medium
      - Partly fixed. The band runs start from a 10 mA kick that rings the tank near its settled swing and no longer repeat, the Vtune search starts from the fitted tuning curve (2 or 3 transistor runs instead of 5 or 6), and the margin bench's start-up transient is 4 ns instead of 5. A band run from one long transient with stepped settings and the KLU solver were tried and not taken (design notes). The band and model runs now stop once their swing has settled, a margin sample stops at 3.1 ns when it cannot meet 3 ns, identical oscillator runs are shared between benches, and the model's slope carries small Vtune corrections. The clean-clone CI run of 0d7d604 took 172.5 CPU minutes and 28.4 minutes on 8 cores, against 253.3 for aadac66, still over 150.
      - README CPU table, cpu_budget open in signoff/pending
+   * - ST-1
+     - Start-up at slow, 1.08 V, 125 C, extracted: 3.58 ns at code 3, 7.0 ns at code 7, Vtune 0.
+     - high
+     - Start-up reference in the bias: 2.75 and 5.56 ns.
+     - startup_hot row, pending

@@ -388,6 +388,20 @@ set x [npn xqr [expr {$x + 2}] $y {xp br vss}]
 set x [npn xqb [expr {$x + 2}] $y {xb vbb eb}]
 channel {xp xb vbb vgp cmz snub br eb vss}
 
+# START-UP REFERENCE
+set x -$half
+set y $rowy
+set x [mos nmos xmn5 5 0.25 2 [expr {$x + 1}] $y {su iref vss vss}]
+set x [mos nmos xmn6 2.5 0.25 1 [expr {$x + 2}] $y {su su vss vss}]
+set x [mos nmos xmn7 5 0.25 2 [expr {$x + 2}] $y {pg su vss vss}]
+set x [small nmos xni 0.5 [expr {$x + 2.5}] [expr {$y + 2.5}] {porb por vss vss}]
+set x [small pmos xpi 1 [expr {$x + 3.5}] [expr {$y + 2.5}] {porb por vdd vdd}]
+set x [small pmos xsw 1 [expr {$x + 3.5}] [expr {$y + 2.5}] {sw porb vdd vdd}]
+set x [res rppd xrsu 0.5 17 [expr {$x + 2}] $y {sw su}]
+set x [res rppd xrpor 0.5 26 [expr {$x + 2}] $y {por vss}]
+set x [mim xcpor 11.5 [expr {$x + 2}] $y {vdd por}]
+channel {iref pg su sw por porb vdd vss}
+
 # The rows below are drawn once per tank half, tp and the left half first,
 # the tn half as its mirror image. They sit above the bias, where the coil
 # lands, and their tank nodes stay out of the channels.

@@ -293,6 +293,7 @@ def figures_block(values, models, model_source):
         ("power", "supply power", "nominal", max),
         ("swing", "least LO swing over codes and Vtune", "band", min),
         ("startup", "start-up time to 90% of the swing", "startup", max),
+        ("startup_hot", "start-up time at slow, 1.08 V and 125 C", "startup_hot", max),
         ("amplitude_loop", "envelope overshoot", "startup", max),
         ("start_margin", "least tank Rp over pair abs(Rneg)", "margin", min),
         ("band_overlap", "least overlap of adjacent codes", "band", min),
@@ -415,6 +416,8 @@ def operation_block(run, values):
         rows.append(("least LO swing, codes 0 to 7 at Vtune 0 and 1.2 V", where, f"{value:g} {unit}", netlist))
     for where, value, unit, netlist in values.get("startup", []):
         rows.append(("start-up time to 90% of the swing", where, f"{value:g} {unit}", netlist))
+    for where, value, unit, netlist in values.get("startup_hot", []):
+        rows.append(("start-up time to 90% of the swing, 1.08 V and 125 C", where, f"{value:g} {unit}", netlist))
     margins = {}
     for folder in (run / "spec/margin").glob("*_sample_*") if (run / "spec/margin").is_dir() else []:
         where = re.sub(r"_sample_\d+$", "", folder.name)

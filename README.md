@@ -21,11 +21,11 @@ Cunris is a 61 GHz fundamental LC VCO hard macro in IHP SG13G2 for a single-chip
     tp, tn --> Cc --> common-emitter buffer, rsil loads --> lop, lon
 ```
 
-The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. Every bench that instantiates the whole VCO runs on the extracted core: `make extract` takes the netlist that signoff extracts from the layout and merges its parallel MOS fingers into devices with m, as the schematic has them, because each RF-mode finger costs CPU time. The coils, the divider wire and the LO buffer stay schematic with estimated wire loads. The start-up row on the schematic and the bias operating point, which probes single devices, use the core's schematic through circuits/cunris_schematic.spice. Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
+The pair, varactors, bank, bias and the centre-tap snubber form one drawn core (circuits/core.spice), laid out by scripts/core_layout.tcl with the two halves mirrored about the tank's axis. signoff/core.toml checks its DRC, LVS and extraction, and the coils and the LO buffer stay outside it. Every bench that instantiates the whole VCO runs on the extracted core: `make extract` takes the netlist that signoff extracts from the layout and merges its parallel MOS fingers into devices with m, as the schematic has them, because each RF-mode finger costs CPU time. It also sets pre_layout=1 on every MOS, so the kit's gate overlap, fringe and charge-length terms, which Magic's wiring extraction does not hold, stay in the model. With the extraction's own pre_layout=0 the varactor loses about 29% of its capacitance at Vtune 0, and the frequencies, trim codes and band figures given here do not hold. The coils, the divider wire and the LO buffer stay schematic with estimated wire loads. The start-up row on the schematic and the bias operating point, which probes single devices, use the core's schematic through circuits/cunris_schematic.spice. Cunris has no clocked logic: the band code is static and held by the SoC's trim register, so there is no RTL, logic bench or digital flow.
 
 ![Drawn core](doc/core_layout.png)
 
-The centre tap is regulated to a fixed multiple of the pair's base bias vbp, so the collectors start with the base-collector junction near zero bias at every corner and the tank supply does not follow vdd. Every bias current source keeps at least 50 mV of VDS above VDSAT (benches/bias_op.sp prints each branch current and the least headroom), and a load sweep from 0 to 14 mA shows the regulator's gain (benches/regulator.sp). At 1.08 V the pass device still drops out under the oscillating load, so supply pushing at the slow corner is open (signoff/pending). The first cut's detector clamp was removed with the old regulator.
+The centre tap is regulated to a fixed multiple of the pair's base bias vbp, so the collectors start with the base-collector junction near zero bias at every corner and the tank supply does not follow vdd. Every bias current source keeps at least 50 mV of VDS above VDSAT (benches/bias_op.sp prints each branch current and the least headroom), and a load sweep from 0 to 14 mA shows the regulator's gain (benches/regulator.sp). At 1.08 V the pass device still drops out under the oscillating load, so supply pushing at the slow corner is open (signoff/pending). For about 2 ns after power-up a start-up reference in the bias gives the current multiplier the larger of iref and a resistor current of 43 to 87 uA, which stays below iref at every corner, so the pair's bias comes up before a slow SoC reference has settled and the settled bias is unchanged. The first cut's detector clamp was removed with the old regulator.
 
 ## Results
 
@@ -79,6 +79,10 @@ From `signoff run signoff/cunris.toml`, run on 2026-12-24 03:23 UTC on commit 0d
 | settled peak forward base-collector voltage of either pair HBT over the last 0.5 ns of the stress runs, codes 0 and 7, Vtune 0 and 1.2 V, at 1.32 V | at most 0.6 | 0.92153 | V | fast temp=-40 vdd=1.32 | 0.57655 | 0.92153 | missed on the schematic |
 <!-- results: end -->
 
+The 1 mV tank imbalance is held by 37 uA through the coil and released at 0.8 ns.
+
+The start-up at slow, 1.08 V and 125 C (row startup_hot) is failing at code 7 and Vtune 0, at 5.559 ns against the 3 ns limit, while code 3 at Vtune 0.6 V meets it at 2.747 ns (signoff sim of startup_hot on the extracted core).
+
 ## Ports
 
 | port | direction | description |
@@ -86,7 +90,7 @@ From `signoff run signoff/cunris.toml`, run on 2026-12-24 03:23 UTC on commit 0d
 | vdd | supply | 1.08 to 1.32 V, nominal 1.2 V |
 | vss | ground | substrate and emitters |
 | vtune | input | 0 to 1.2 V from the PLL loop filter, frequency rises with Vtune |
-| iref | input | 100 uA bias reference sourced from vdd by the SoC; the pin sits at most 0.55 V above vss |
+| iref | input | 100 uA bias reference sourced from vdd by the SoC; the pin sits at most 0.55 V above vss. Start-up times assume that the SoC's set current reaches 100 uA within the 100 ps supply ramp; the benches pass it through a 10u/1u PMOS mirror, whose output settles about 1.5 ns later at slow and 125 C |
 | code0, code1, code2 | input | band code, CMOS levels, static after trim |
 | lop, lon | output | LO drive into 200 ohm differential with 30 fF per side |
 

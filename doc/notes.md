@@ -231,3 +231,27 @@ A band run at the fast corner and 27 C took 80 s against 25 s at slow: in deep s
 At tt the band bench's three temperatures took 1431 s of run time against 1970 s in the CI run of aadac66, and its figures moved by at most 0.04% in frequency and 4.6 mV in Vtune (signoff sim, band bench at tt).
 
 The clean-clone CI run of 0d7d604 took 172.5 CPU minutes by the README's table against 253.3 for aadac66 (band 63.2 against 106.0, margin 54.4 against 69.7, model 5.6 against 16.6, MSB fault 8.3 against 13.4) and 28.4 minutes on 8 cores. The clean-clone CI run of 173f492, with the same benches, took 190.6 CPU minutes and 31.3 minutes, so two runs of one tree differ by about 10%. Both are over the 150 minutes of the budget.
+
+## Start-up at slow, 1.08 V and 125 C
+The startup row runs the slow corner at -40 C only. At slow transistors and passives, 1.08 V and 125 C, with the benches' SoC reference (a 10u/1u PMOS mirror whose set current ramps with the supply), the extracted core read t90 3.58 ns at code 3 and Vtune 0.6 V and 7.0 ns at code 7 and Vtune 0 (6.1 ns against the swing settled in a 10 ns run). The row startup_hot now holds both settings.
+
+Cause. The SoC mirror's gate is coupled up by the supply ramp and is discharged by the 100 uA set current alone, so the reference reaches about a third of its value at 0.8 ns and 85% at 1.5 ns. The pair's bias followed it, so when the held imbalance was released at 0.8 ns the pair had no gain and the 1 mV decayed to the nV level. When the bias arrived, near 2 ns, the centre tap still sat at 0.5 V, because the pass gate is slewed by the error amplifier at about 0.35 V/ns from vdd less a threshold down to 0.33 V. The pair then saturated and drew up to 18 mA, which held the tap down until about 3.5 ns. At 125 C the margin at code 7 and Vtune 0 is near 1.15, so the swing grows by one e-fold in about 0.2 ns and needs about 1.5 ns from 1 mV even with the bias in place.
+
+Fix taken. A start-up reference in the bias block: for about 2 ns after power-up the multiplier takes the larger of iref and a resistor current of 43 uA at slow, 1.08 V and 125 C (87 uA at fast and 1.32 V, always below iref), switched off by a power-on RC and inverter. The settled bias is unchanged. Figures with it (signoff sim of startup_hot, startup, startup_schematic and stress on the extracted core of this change):
+
+| case | before | after |
+|---|---|---|
+| slow, 125 C, code 3, Vtune 0.6 V | 3.58 ns | 2.747 ns |
+| slow, 125 C, code 7, Vtune 0 | 7.0 ns | 5.559 ns |
+| startup row, slow, -40 C | 2.869 ns | 2.558 ns |
+| startup row, tt | 2.288 ns | 1.672 ns |
+| startup row, fast | 1.426 ns | 1.055 ns |
+| amplitude_loop, worst | 5.2% (tt) | 6.7% (fast) |
+| vce_peak, worst at 1.32 V | 1.428 V | 1.460 V |
+
+Code 7 at Vtune 0 still misses, and startup_hot stays in signoff/pending. Recorded attempts on the rest of the cause, each on a copy of the core (the extracted one unless stated) with devices added, 6 to 10 ns runs of the start-up at slow, 125 C, code 7, Vtune 0 and at seven other settings (tt, slow at -40 C and 1.32 V, fast at -40 and 125 C):
+1. The start-up reference alone, at full strength (the resistor current near 100 uA at slow, up to 200 uA at fast): no gain at code 7 (not settled after 6 ns), and the envelope overshot by 10.6 to 15.7% at fast and at slow and 1.32 V, because the boosted bias raises the tap and the buffer bias until the power-on pulse ends. The weaker current taken (item above) keeps the overshoot at 6.7%.
+2. On the schematic core, the pass gate pulled down at power-up by an RC-driven NMOS, with and without the amplifier's tail boosted for the same time: the tap rose to 0.97 V by 0.5 ns but sagged again as the pair's current rose, because the amplifier still slews the gate too slowly, and the fast corners and slow at 1.32 V overshot by 23 to 46% with a collector peak of 1.67 V at 1.32 V. A capacitor from the pass gate to vss did the same (33 to 60% at the fast corners). The tail boost alone, added to the start-up reference as taken, brought code 7 to 4.59 ns but the envelope overshot by 12.0% at tt and 19.8% at fast, code 3, both over the amplitude_loop row's 10%.
+3. The pass gate preset during power-on from a diode-connected copy of one pass finger carrying a fixed current: with an ideal reference, an ideal switch and a 0.45 mA sink, code 7 started in 2.97 ns, the closest to the limit, but the fast corner at code 3 overshot by 14.4%, over the amplitude_loop row's 10%. With the current set by a resistor, the preset tracked vdd the wrong way and the fast corners overshot by 32 to 48%. With the current mirrored from the multiplier and an RC-driven switch, the switch never closed fully at 1.08 V and the settled tap moved.
+
+What code 7 still needs is a tank supply that follows the pair's current as its bias arrives, within about 0.5 ns and without overshoot at the fast corner, and more gain at 125 C (start_margin). The load line, the saturation of the pair at rest (VBC near +0.1 V) and the tap's slew all act here.
