@@ -6,9 +6,11 @@
 * the 100 uA set current inside the SoC is ideal. It ramps up with the
 * supply from start (0 A). Runs that begin at the operating point set
 * start=100u, because a ramp from zero would drop the reference at the
-* start of the transient and stall the bias.
+* start of the transient and stall the bias. Their source then has its only
+* breakpoint at 1 s, beyond every run, because a breakpoint at 100 ps stopped
+* an oscillator run there with 'timestep too small' in the pair.
 .subckt soc_iref iref vsoc vss start=0
-iset gate vss dc 100u pwl(0 {start} 100p 100u)
+iset gate vss dc 100u pwl(0 {start} {start < 100u ? 100p : 1} 100u)
 xmd gate gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 xmo iref gate vsoc vsoc sg13_lv_pmos w=10u l=1u ng=2
 .ends soc_iref

@@ -255,3 +255,6 @@ Code 7 at Vtune 0 still misses, and startup_hot stays in signoff/pending. Record
 3. The pass gate preset during power-on from a diode-connected copy of one pass finger carrying a fixed current: with an ideal reference, an ideal switch and a 0.45 mA sink, code 7 started in 2.97 ns, the closest to the limit, but the fast corner at code 3 overshot by 14.4%, over the amplitude_loop row's 10%. With the current set by a resistor, the preset tracked vdd the wrong way and the fast corners overshot by 32 to 48%. With the current mirrored from the multiplier and an RC-driven switch, the switch never closed fully at 1.08 V and the settled tap moved.
 
 What code 7 still needs is a tank supply that follows the pair's current as its bias arrives, within about 0.5 ns and without overshoot at the fast corner, and more gain at 125 C (start_margin). The load line, the saturation of the pair at rest (VBC near +0.1 V) and the tap's slew all act here.
+
+## Band run stopped at 100 ps
+With the start-up reference in the core, the clean-clone CI run of its first commit lost the band bench at fast and 27 C: the run of code 7 at Vtune 1.2 V stopped at 99.9995 ps with 'timestep too small' in the pair transistor, and the bench refused its 0.1 ns of data. The same deck failed in the same way by hand with the new devices deleted from the extracted netlist, so the devices themselves were not the cause, but the changed wiring capacitance moved the solver's path. The stop came at the SoC reference's breakpoint at 100 ps, which a run from the operating point holds flat at 100 uA. That breakpoint now lies at 1 s, beyond every run, for runs that start with the reference up, and the same deck ran through.
