@@ -237,7 +237,7 @@ The startup row runs the slow corner at -40 C only. At slow transistors and pass
 
 Cause. The SoC mirror's gate is coupled up by the supply ramp and is discharged by the 100 uA set current alone, so the reference reaches about a third of its value at 0.8 ns and 85% at 1.5 ns. The pair's bias followed it, so when the held imbalance was released at 0.8 ns the pair had no gain and the 1 mV decayed to the nV level. When the bias arrived, near 2 ns, the centre tap still sat at 0.5 V, because the pass gate is slewed by the error amplifier at about 0.35 V/ns from vdd less a threshold down to 0.33 V. The pair then saturated and drew up to 18 mA, which held the tap down until about 3.5 ns. At 125 C the margin at code 7 and Vtune 0 is near 1.15, so the swing grows by one e-fold in about 0.2 ns and needs about 1.5 ns from 1 mV even with the bias in place.
 
-Fix taken. A start-up reference in the bias block: for about 2 ns after power-up the multiplier takes the larger of iref and a resistor current of 43 uA at slow, 1.08 V and 125 C (87 uA at fast and 1.32 V, always below iref), switched off by a power-on RC and inverter. The settled bias is unchanged. Figures with it (signoff sim of startup_hot, startup, startup_schematic and stress on the extracted core of this change):
+Fix taken. A start-up reference in the bias block: for about 2 ns after power-up the multiplier takes the larger of iref and a resistor current of 43 uA at slow, 1.08 V and 125 C (87 uA at fast and 1.32 V, always below iref), switched off by a power-on RC and inverter. The settled bias is unchanged. Its row in the drawn core adds 24.3 um of height, which takes the core from 27904 to 31613 um2. Figures with it (signoff sim of startup_hot, startup, startup_schematic and stress on the extracted core of this change):
 
 | case | before | after |
 |---|---|---|
