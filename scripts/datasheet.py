@@ -414,10 +414,10 @@ def operation_block(run, values):
             rows.append((text, where, f"{value:g} {unit}", netlist))
     for where, value, unit, netlist in values.get("swing", []):
         rows.append(("least LO swing, codes 0 to 7 at Vtune 0 and 1.2 V", where, f"{value:g} {unit}", netlist))
-    for where, value, unit, netlist in values.get("startup", []):
-        rows.append(("start-up time to 90% of the swing", where, f"{value:g} {unit}", netlist))
-    for where, value, unit, netlist in values.get("startup_hot", []):
-        rows.append(("start-up time to 90% of the swing, 1.08 V and 125 C", where, f"{value:g} {unit}", netlist))
+    for row, text in (("startup", "start-up time to 90% of the swing"),
+                      ("startup_hot", "start-up time to 90% of the swing, 1.08 V and 125 C")):
+        for where, value, unit, netlist in values.get(row, []):
+            rows.append((text, where, f"{value:g} {unit}", netlist))
     margins = {}
     for folder in (run / "spec/margin").glob("*_sample_*") if (run / "spec/margin").is_dir() else []:
         where = re.sub(r"_sample_\d+$", "", folder.name)
