@@ -16,16 +16,22 @@ xmp0 pg pg vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8
 * slow and 125 C from a 1 um mirror). For about 2 ns after power-up the
 * multiplier takes the larger of iref and a resistor current: xmn5 copies
 * iref and sinks it from su, and only the excess enters xmn6 and its 4x copy
-* into pg. The resistor current stays under the 100 uA of iref at every corner
-* (about 43 uA at slow, 1.08 V and 125 C, 60 uA at tt and 87 uA at fast and
-* 1.32 V), so it never sets the settled bias, and porb opens the switch
-* afterwards, which leaves no static current.
+* into pg. In the start-up transient the resistor current is about 43 uA at
+* slow, 1.08 V and 125 C, 60 uA at tt and 87 uA at fast and 1.32 V, under the
+* 100 uA of iref at every corner, so it never sets the settled bias. porb
+* opens the switch afterwards, which leaves no static current, and at any
+* operating point the switch is open.
+* 0.2 pF into 15 kohm holds porb low for about 2 ns. The inverter's PMOS is
+* 1u because the layout's 0.5u PMOS cell left its source and drain open.
 xcpor vdd por cap_cmim w=11.5u l=11.5u
 xrpor por vss vss rppd w=0.5u l=26u
 xpi porb por vdd vdd sg13_lv_pmos w=1u l=0.13u
 xni porb por vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 9.8 kohm at slow sets the currents above. The 1u switch drops about 0.14 V.
 xsw sw porb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrsu sw su vss rppd w=0.5u l=17u
+* xmn5 is xmn0's size, so the comparison is 1:1, and xmn6 with xmn7 repeats
+* the 1:4 of xmn0 and xmn1.
 xmn5 su iref vss vss sg13_lv_nmos w=10u l=0.25u ng=2
 xmn6 su su vss vss sg13_lv_nmos w=2.5u l=0.25u
 xmn7 pg su vss vss sg13_lv_nmos w=10u l=0.25u ng=2

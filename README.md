@@ -82,7 +82,7 @@ From `signoff run signoff/cunris.toml`, run on 2026-12-24 20:24 UTC on commit 73
 
 The 1 mV tank imbalance is held by 37 uA through the coil and released at 0.8 ns.
 
-The start-up at slow, 1.08 V and 125 C (row startup_hot) is failing at code 7 and Vtune 0, at 5.559 ns against the 3 ns limit, while code 3 at Vtune 0.6 V meets it at 2.747 ns (clean-clone CI run of 7383ca9).
+The start-up at slow, 1.08 V and 125 C (row startup_hot) is failing at code 7 and Vtune 0, at 5.559 ns against the 3 ns limit, while code 3 at Vtune 0.6 V meets it at 2.747 ns (clean-clone CI run of 7383ca9). At code 7 the held imbalance decays to about 14 nV near 1.8 ns, below ngspice's 1 uV voltage tolerance, before the swing grows again, so that figure shows only that the start takes longer than 3 ns, not a start time to trust.
 
 ## Ports
 

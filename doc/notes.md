@@ -249,7 +249,7 @@ Fix taken. A start-up reference in the bias block: for about 2 ns after power-up
 | amplitude_loop, worst | 5.2% (tt) | 6.7% (fast) |
 | vce_peak, worst at 1.32 V | 1.428 V | 1.460 V |
 
-Code 7 at Vtune 0 still misses, and startup_hot stays in signoff/pending. Recorded attempts on the rest of the cause, each on a copy of the core (the extracted one unless stated) with devices added, 6 to 10 ns runs of the start-up at slow, 125 C, code 7, Vtune 0 and at seven other settings (tt, slow at -40 C and 1.32 V, fast at -40 and 125 C):
+Code 7 at Vtune 0 still misses, and startup_hot stays in signoff/pending. Read from the waveform of the clean-clone CI run of 7383ca9, the tank difference there falls from 0.77 mV at 0.8 ns to about 14 nV at 1.8 ns, below ngspice's 1 uV voltage tolerance, while the tap sags, and grows again from 2 ns at about 6 e-folds per ns. The settled run reads 54.81 GHz, 795.7 mVpp on the tank and a collector peak of 0.94 V, as the bench printed, but the 5.559 ns rests on a signal below the solver's tolerance and shows only that the start takes longer than 3 ns. Recorded attempts on the rest of the cause, each on a copy of the core (the extracted one unless stated) with devices added, 6 to 10 ns runs of the start-up at slow, 125 C, code 7, Vtune 0 and at seven other settings (tt, slow at -40 C and 1.32 V, fast at -40 and 125 C):
 1. The start-up reference alone, at full strength (the resistor current near 100 uA at slow, up to 200 uA at fast): no gain at code 7 (not settled after 6 ns), and the envelope overshot by 10.6 to 15.7% at fast and at slow and 1.32 V, because the boosted bias raises the tap and the buffer bias until the power-on pulse ends. The weaker current taken (item above) keeps the overshoot at 6.7%.
 2. On the schematic core, the pass gate pulled down at power-up by an RC-driven NMOS, with and without the amplifier's tail boosted for the same time: the tap rose to 0.97 V by 0.5 ns but sagged again as the pair's current rose, because the amplifier still slews the gate too slowly, and the fast corners and slow at 1.32 V overshot by 23 to 46% with a collector peak of 1.67 V at 1.32 V. A capacitor from the pass gate to vss did the same (33 to 60% at the fast corners). The tail boost alone, added to the start-up reference as taken, brought code 7 to 4.59 ns but the envelope overshot by 12.0% at tt and 19.8% at fast, code 3, both over the amplitude_loop row's 10%.
 3. The pass gate preset during power-on from a diode-connected copy of one pass finger carrying a fixed current: with an ideal reference, an ideal switch and a 0.45 mA sink, code 7 started in 2.97 ns, the closest to the limit, but the fast corner at code 3 overshot by 14.4%, over the amplitude_loop row's 10%. With the current set by a resistor, the preset tracked vdd the wrong way and the fast corners overshot by 32 to 48%. With the current mirrored from the multiplier and an RC-driven switch, the switch never closed fully at 1.08 V and the settled tap moved.
@@ -258,3 +258,6 @@ What code 7 still needs is a tank supply that follows the pair's current as its 
 
 ## Band run stopped at 100 ps
 With the start-up reference in the core, the clean-clone CI run of its first commit lost the band bench at fast and 27 C: the run of code 7 at Vtune 1.2 V stopped at 99.9995 ps with 'timestep too small' in the pair transistor, and the bench refused its 0.1 ns of data. The same deck failed in the same way by hand with the new devices deleted from the extracted netlist, so the devices themselves were not the cause, but the changed wiring capacitance moved the solver's path. The stop came at the SoC reference's breakpoint at 100 ps, which a run from the operating point holds flat at 100 uA. That breakpoint now lies at 1 s, beyond every run, for runs that start with the reference up, and the same deck ran through.
+
+## Small PMOS cell left open in the drawn core
+The start-up reference's inverter was first drawn as a 0.5u PMOS with the layout script's helper for small devices. LVS found its source and drain unconnected, and DRC found Metal1 and Metal2 spacing faults beside it, because the helper's contact offsets for 0.5u were set from the NMOS cell only. The inverter's PMOS is now 1u, a width the helper already draws correctly for PMOS, and the core is DRC and LVS clean.
